@@ -107,15 +107,12 @@ proc att::cascade_gain {design state {code 4}} {
     expr {($zcm + $transfer * $impedance) / $loop}
 }
 
-# step error of state k: attenuation relative to state 0, minus k dB, plus the state's offset.
-# The offsets carry what the capacitance of the switches and poly adds at the frequency of
-# interest, taken from simulation, so that the resistive ladder is fitted to leave room for it.
+# step error of state k: attenuation relative to state 0, minus k dB
 proc att::step_errors {design {code 4}} {
     set reference [db [cascade_gain $design 0 $code]]
     set errors {}
     for {set state 1} {$state < 16} {incr state} {
-        set offset [expr {[dict exists $design offset $state] ? [dict get $design offset $state] : 0.0}]
-        lappend errors [expr {$reference - [db [cascade_gain $design $state $code]] - $state + $offset}]
+        lappend errors [expr {$reference - [db [cascade_gain $design $state $code]] - $state}]
     }
     return $errors
 }
@@ -357,12 +354,14 @@ proc att::resistor_set {design name value} {
     return $design
 }
 
+# the code with the least worst error over states 8 to 15, the states that hold the 8 dB bit;
+# states 1 to 7 do not move with the code, and judging state 8 alone can worsen the others
 proc att::best_code {design} {
     set best 0
     set bestError Inf
     for {set code 0} {$code < 8} {incr code} {
-        set error [expr {abs([lindex [step_errors $design $code] 7])}]
-        if {$error < $bestError} { set best $code; set bestError $error }
+        set error [lindex [worst [lrange [step_errors $design $code] 7 end]] 1]
+        if {abs($error) < $bestError} { set best $code; set bestError [expr {abs($error)}] }
     }
     return $best
 }
@@ -437,17 +436,6 @@ proc att::set_input {inputs key values} {
         order {
             dict set inputs order [parse_order [join $values " "]]
         }
-        offset {
-            if {[llength $values] != 2} { error "offset takes a state and a value in dB, got \"$values\"" }
-            lassign $values state value
-            if {![string is integer -strict $state] || $state < 1 || $state > 15} {
-                error "offset state must be 1 to 15, got \"$state\""
-            }
-            if {![string is double -strict $value] || abs($value) > 1.0} {
-                error "offset of state $state must be a number of dB within 1, got \"$value\""
-            }
-            dict set inputs offset $state [expr {double($value)}]
-        }
         switch {
             if {[llength $values] != 2} { error "switch takes a name and a resistance, got \"$values\"" }
             lassign $values name value
@@ -482,17 +470,12 @@ proc att::read_input_file {inputs path} {
 
 proc att::parse_arguments {arguments} {
     variable switchNames
-    set inputs [dict create source 50.0 cm 0.5 loss 1.15 switch {} offset {}]
+    set inputs [dict create source 50.0 cm 0.5 loss 1.15 switch {}]
     if {[llength $arguments] % 2} { error "options come in pairs, got \"$arguments\"" }
     foreach {option value} $arguments {
         switch -- $option {
             -input { set inputs [read_input_file $inputs $value] }
             -unit - -source - -cm - -loss - -order { set inputs [set_input $inputs [string range $option 1 end] [list $value]] }
-            -offset {
-                set pair [split $value =]
-                if {[llength $pair] != 2} { error "-offset takes state=dB, got \"$value\"" }
-                set inputs [set_input $inputs offset $pair]
-            }
             -switch {
                 set pair [split $value =]
                 if {[llength $pair] != 2} { error "-switch takes name=ohms, got \"$value\"" }
@@ -514,7 +497,7 @@ proc att::new_design {inputs} {
     set half [expr {[dict get $inputs unit] / 2.0}]
     dict create order [dict get $inputs order] rsource [dict get $inputs source] \
         rs $half rt $half zcm [dict get $inputs cm] loss [dict get $inputs loss] switch [dict get $inputs switch] \
-        r1 {} r2 {} trim {} offset [dict get $inputs offset]
+        r1 {} r2 {} trim {}
 }
 
 # report
@@ -552,13 +535,6 @@ proc att::report {inputs} {
     lappend lines "  bit order from the input port: [dict get $inputs order]"
     foreach name $switchNames {
         lappend lines [format "  switch %-8s %9.3f Ohm" $name [dict get $inputs switch $name]]
-    }
-    if {[dict size [dict get $inputs offset]] > 0} {
-        set line "  offset by state, dB"
-        for {set state 1} {$state < 16} {incr state} {
-            append line [format " %.4f" [expr {[dict exists $inputs offset $state] ? [dict get $inputs offset $state] : 0.0}]]
-        }
-        lappend lines $line
     }
 
     set design [fit [new_design $inputs]]
@@ -639,7 +615,7 @@ proc att::report {inputs} {
 proc att::main {arguments} {
     if {[catch {parse_arguments $arguments} inputs]} {
         puts stderr "att_synth: $inputs"
-        puts stderr "usage: tclsh synth/att_synth.tcl -input FILE | -unit OHMS -order 1,4,8,2 -switch NAME=OHMS ... \[-source OHMS\] \[-cm OHMS\] \[-loss DB\] \[-offset STATE=DB\]"
+        puts stderr "usage: tclsh synth/att_synth.tcl -input FILE | -unit OHMS -order 1,4,8,2 -switch NAME=OHMS ... \[-source OHMS\] \[-cm OHMS\] \[-loss DB\]"
         exit 1
     }
     if {[catch {report $inputs} text]} {

@@ -106,14 +106,6 @@ test step_error_sign {a weak 8 dB shunt arm gives negative errors in the 8 dB st
     list [expr {$error < -1.0}] [expr {$error > -4.0}]
 } -result {1 1}
 
-test step_error_offset {a state's offset adds to its error and to no other} -body {
-    lassign [att::matched_tee 1000.0 8] r18 r28
-    set design [ideal_design {8} [dict create 8 $r18] [dict create 8 $r28] {series8 0.0 shunt8 0.0}]
-    set before [att::step_errors $design]
-    dict set design offset {8 0.1}
-    lmap after [att::step_errors $design] plain $before { expr {$after - $plain} }
-} -match nearList -result {0 0 0 0 0 0 0 0.1 0 0 0 0 0 0 0 1e-9}
-
 test insertion_loss {ideal empty ladder in 1 kOhm ports has no loss} -body {
     att::insertion_loss [ideal_design {} {} {} {}]
 } -match near -result {0.0 1e-12}
@@ -146,6 +138,23 @@ test trim_steps {each trim code moves the 8 dB step by 0.05 dB, higher code less
     list [expr {abs([lindex [att::step_errors $design 4] 7]) < 1e-9}] \
         [expr {[tcl::mathfunc::min {*}$steps] > 0.045}] [expr {[tcl::mathfunc::max {*}$steps] < 0.055}]
 } -result {1 1 1}
+
+test best_code_states_8_to_15 {a weak 2 dB shunt arm moves the trim from code 4 to code 3} -body {
+    # state 2 errs by -0.091 dB and carries into states 10, 11, 14 and 15, so code 4 (state 8 exact)
+    # leaves 0.091 dB there while code 3 leaves 0.05 dB at state 8 and 0.041 dB at state 10
+    set r1 {}
+    set r2 {}
+    foreach bit {1 2 4 8} {
+        lassign [att::matched_tee 1000.0 $bit] a b
+        dict set r1 $bit $a
+        dict set r2 $bit $b
+    }
+    dict set r2 2 [expr {1.1 * [dict get $r2 2]}]
+    set design [ideal_design {1 4 8 2} $r1 $r2 {series1 0.0 series2 0.0 shunt1 0.0 shunt2 0.0 series4 0.0
+        shunt4 0.0 series8 0.0 shunt8 0.0 trim0 100.0 trim1 100.0 trim2 100.0}]
+    set design [att::place_trim $design]
+    list [att::best_code $design] [format %.3f [lindex [att::step_errors $design 4] 1]]
+} -result {3 -0.091}
 
 # quantisation
 
@@ -184,14 +193,6 @@ test input_negative_number {a negative resistance fails} -body {
 test input_garbled_order {a bit order with a repeated bit fails} -body {
     att::parse_arguments [lreplace $good 3 3 1,4,4,2]
 } -returnCodes error -match glob -result {bit order must name each of 1 2 4 8 once*}
-
-test input_offset_garbled {an offset for a state out of range fails} -body {
-    att::parse_arguments [list {*}$good -offset 16=0.1]
-} -returnCodes error -match glob -result {offset state must be 1 to 15*}
-
-test input_offset_good {offsets parse by state} -body {
-    dict get [att::parse_arguments [list {*}$good -offset 3=-0.05]] offset
-} -result {3 -0.05}
 
 test input_file_garbled {a garbled line in an input file fails with its line number} -setup {
     set path [makeFile "unit 2000\norder 1 4 8 2\nswitch shunt1\n" garbled.in]
