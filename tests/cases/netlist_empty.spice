@@ -1,0 +1,4 @@
+** comments and controls only
+.subckt none a b
+.ends
+.end
