@@ -6,16 +6,10 @@
 Vsig sig 0 dc 0
 Xpre cm port sig prestage
 
-* the top level's wiring, with both loops opened by a probe
-Xatt vdd 0 port cm term a0 a1 a2 a3 t80 t81 t82 att_core
-Xbuf vdd 0 term out fb outsense lp ibbuf buffer
-Xcm vdd 0 vocm cm follower fold lp ibcm cmdrv
-Xdac vdd 0 cm fb tos0 tos1 tos2 tos3 tos4 ibdac osdac
-Xbias vdd 0 ibias ibbuf ibcm ibdac bias
-Cwterm term 0 20f
-Cwfb fb 0 15f
-Cwcm cm 0 40f
-Cwout out 0 30f
+* the top level with both loops opened by a probe
+.include ../cells/maat_ladder.spice
+Xdut vdd 0 port cm out vocm ibias a0 a1 a2 a3 lp tos0 tos1 tos2 tos3 tos4 t80 t81 t82 outsense follower
++ fold maat_ladder_loops
 
 * buffer loop opened between the output and Rf
 Vbufprobe out outsense dc 0 ac {vbuf}
@@ -116,7 +110,7 @@ foreach range 0 1
   alterparam lp = $range
   reset
   op
-  let follower_margin = @m.xcm.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcm.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let follower_margin = @m.xdut.xcm.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcm.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   set margin_v = "$&follower_margin"
   ac lin 1 10meg 10meg
   let z_re = real(v(cm))

@@ -15,12 +15,16 @@ option temp=27
 set pin_level = 1.8
 set trim_bad = 0
 
-* 8 dB trim, least 8 dB step error at 10 MHz
+* 8 dB trim, least worst step error over states 8 to 15 at 10 MHz, the states that hold the
+* 8 dB bit; judged on state 8 alone the code can worsen the other states
 set t8_best = 4
 set t8_err = 1e9
 foreach code 0 1 2 3 4 5 6 7
   set t8_trial = $code
 .include t8_pins.ctl
+  alter va0 dc = 0
+  alter va1 dc = 0
+  alter va2 dc = 0
   alter va3 dc = 0
   op
   let trim_off = abs(v(tsense) - 27) + abs(v(vdd) - 1.8)
@@ -31,16 +35,29 @@ foreach code 0 1 2 3 4 5 6 7
   let gain_db = db(v(out))
   set gain_0 = "$&gain_db"
   alter va3 dc = 1.8
-  ac lin 1 10meg 10meg
-  let gain_db = db(v(out))
-  set gain_8 = "$&gain_db"
-  let err8 = abs($gain_8 - $gain_0 + 8)
-  echo "search t8 $code gains $gain_0 $gain_8 err $&err8"
-  if err8 < $t8_err
-    set t8_err = "$&err8"
+  set score = 0
+  foreach st 8 9 10 11 12 13 14 15
+    let pin0 = 1.8*($st - 2*floor($st/2))
+    let pin1 = 1.8*(floor($st/2) - 2*floor($st/4))
+    let pin2 = 1.8*(floor($st/4) - 2*floor($st/8))
+    alter va0 dc = $&pin0
+    alter va1 dc = $&pin1
+    alter va2 dc = $&pin2
+    ac lin 1 10meg 10meg
+    let err_st = abs(db(v(out)) - $gain_0 + $st)
+    if err_st > $score
+      set score = "$&err_st"
+    end
+  end
+  echo "search t8 $code worst of states 8 to 15 $score dB"
+  if $score < $t8_err
+    set t8_err = $score
     set t8_best = $code
   end
 end
+alter va0 dc = 0
+alter va1 dc = 0
+alter va2 dc = 0
 alter va3 dc = 0
 set t8_trial = $t8_best
 .include t8_pins.ctl

@@ -5,30 +5,30 @@ V {}
 S {}
 E {}
 T {1k source, 2 units in parallel} 40 -70 0 0 0.2 0.2 {}
-T {r1 66.14 ohm each side} 260 -70 0 0 0.2 0.2 {}
-T {r1 233.4 ohm each side} 1100 -70 0 0 0.2 0.2 {}
-T {r1 467.7 ohm each side} 1940 -70 0 0 0.2 0.2 {}
-T {r1 50.02 ohm each side} 3380 -70 0 0 0.2 0.2 {}
-T {1.36 ohm at tt, 2.30 ohm at ss 85 c} 1520 -200 0 0 0.2 0.2 {}
-T {1k for 720 um} 1580 -330 0 0 0.2 0.2 {}
-T {1.36 ohm at tt, 2.30 ohm at ss 85 c} 2660 -200 0 0 0.2 0.2 {}
-T {1k for 720 um} 2720 -330 0 0 0.2 0.2 {}
-T {r2 4268 ohm} 380 400 0 0 0.2 0.2 {}
-T {32.6 ohm at tt, 0.76% of arm} 660 710 0 0 0.2 0.2 {}
-T {24k for 30 um} 380 710 0 0 0.2 0.2 {}
-T {r2 2084 ohm} 1220 300 0 0 0.2 0.2 {}
-T {16.3 ohm at tt, 0.78% of arm} 1500 710 0 0 0.2 0.2 {}
-T {12k for 60 um} 1220 710 0 0 0.2 0.2 {}
-T {r2 1050 ohm, trim branches in parallel} 1950 350 0 0 0.2 0.2 {}
-T {8.15 ohm at tt, 0.78% of arm} 2340 710 0 0 0.2 0.2 {}
-T {6k for 120 um} 2060 710 0 0 0.2 0.2 {}
-T {0.05 db branch 7.602e+04 ohm} 2540 590 0 0 0.2 0.2 {}
-T {0.1 db branch 3.768e+04 ohm} 2780 590 0 0 0.2 0.2 {}
-T {0.2 db branch 1.862e+04 ohm} 3020 590 0 0 0.2 0.2 {}
-T {trim switches 505 ohm, 0.7% to 2.7% of branch} 3120 220 0 0 0.2 0.2 {}
-T {r2 2055 ohm} 3300 300 0 0 0.2 0.2 {}
-T {16.3 ohm at tt, 0.79% of arm} 3580 710 0 0 0.2 0.2 {}
-T {12k for 60 um} 3300 710 0 0 0.2 0.2 {}
+T {r1 35.73 ohm each side} 260 -70 0 0 0.2 0.2 {}
+T {r1 242.7 ohm each side} 1100 -70 0 0 0.2 0.2 {}
+T {r1 450.1 ohm each side} 1940 -70 0 0 0.2 0.2 {}
+T {r1 76.95 ohm each side} 3380 -70 0 0 0.2 0.2 {}
+T {3.5 ohm at tt, sized by thd against capacitance} 1520 -200 0 0 0.2 0.2 {}
+T {1k, rg x cg of every bit as in the 240 um switch} 1580 -330 0 0 0.2 0.2 {}
+T {3.5 ohm at tt, sized by thd against capacitance} 2660 -200 0 0 0.2 0.2 {}
+T {1k, rg x cg of every bit as in the 240 um switch} 2720 -330 0 0 0.2 0.2 {}
+T {r2 4368 ohm} 380 400 0 0 0.2 0.2 {}
+T {28.3 ohm at tt, 0.65% of arm} 660 710 0 0 0.2 0.2 {}
+T {8k for 30 um} 380 710 0 0 0.2 0.2 {}
+T {r2 2251 ohm} 1220 300 0 0 0.2 0.2 {}
+T {14.1 ohm at tt, 0.63% of arm} 1500 710 0 0 0.2 0.2 {}
+T {4k for 60 um} 1220 710 0 0 0.2 0.2 {}
+T {r2 1019 ohm, trim branches in parallel} 1950 350 0 0 0.2 0.2 {}
+T {7.1 ohm at tt, 0.69% of arm} 2340 710 0 0 0.2 0.2 {}
+T {2k for 120 um} 2060 710 0 0 0.2 0.2 {}
+T {0.05 db branch 7.402e+04 ohm} 2540 590 0 0 0.2 0.2 {}
+T {0.1 db branch 3.701e+04 ohm} 2780 590 0 0 0.2 0.2 {}
+T {0.2 db branch 1.801e+04 ohm} 3020 590 0 0 0.2 0.2 {}
+T {trim switches 437 ohm, 0.6% to 2.4% of branch} 3120 220 0 0 0.2 0.2 {}
+T {r2 2112 ohm} 3300 300 0 0 0.2 0.2 {}
+T {14.1 ohm at tt, 0.67% of arm} 3580 710 0 0 0.2 0.2 {}
+T {4k for 60 um} 3300 710 0 0 0.2 0.2 {}
 T {1k termination, 2 units in parallel} 3840 310 0 0 0.2 0.2 {}
 T {drives the next inverter only} 340 1120 0 0 0.2 0.2 {}
 T {shunt gate, small against rg} 540 1120 0 0 0.2 0.2 {}
@@ -48,10 +48,12 @@ N 130 0 200 0 {}
 N 200 0 270 0 {}
 N 330 0 400 0 {}
 N 400 0 470 0 {}
+N 470 0 530 0 {}
 N 530 0 600 0 {}
 N 600 0 670 0 {}
 N 730 0 800 0 {}
 N 800 0 890 0 {}
+N 890 0 950 0 {}
 N 950 0 1040 0 {}
 N 1040 0 1110 0 {}
 N 1170 0 1240 0 {}
@@ -109,13 +111,10 @@ N 2520 170 2520 200 {}
 N 2520 230 2550 230 {}
 N 2760 170 2760 200 {}
 N 2760 230 2790 230 {}
-N 2760 490 2760 530 {}
-N 2760 590 2760 620 {}
+N 2760 490 2760 620 {}
 N 3000 170 3000 200 {}
 N 3000 230 3030 230 {}
-N 3000 490 3000 530 {}
-N 3000 590 3000 620 {}
-N 2280 620 3000 620 {}
+N 2280 620 2760 620 {}
 N 3520 0 3520 220 {}
 N 3520 280 3520 320 {}
 N 3520 380 3520 640 {}
@@ -238,85 +237,73 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 300 0 3 1 {name=Rb1a1[60:1]
+C {sky130_fd_pr/res_high_po.sym} 300 0 3 1 {name=Rb1a[56:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 500 0 3 1 {name=Rb1a2[61:1]
+C {sky130_fd_pr/res_high_po.sym} 700 0 3 1 {name=Rb1b[56:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 700 0 3 1 {name=Rb1b1[60:1]
+C {sky130_fd_pr/res_high_po.sym} 1140 0 3 1 {name=Rb4a1[16:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 920 0 3 1 {name=Rb1b2[61:1]
+C {sky130_fd_pr/res_high_po.sym} 1340 0 3 1 {name=Rb4a2[17:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1140 0 3 1 {name=Rb4a1[15:1]
+C {sky130_fd_pr/res_high_po.sym} 1540 0 3 1 {name=Rb4b1[16:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1340 0 3 1 {name=Rb4a2[20:1]
+C {sky130_fd_pr/res_high_po.sym} 1760 0 3 1 {name=Rb4b2[17:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1540 0 3 1 {name=Rb4b1[15:1]
+C {sky130_fd_pr/res_high_po.sym} 1980 0 3 1 {name=Rb8a1[8:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1760 0 3 1 {name=Rb4b2[20:1]
+C {sky130_fd_pr/res_high_po.sym} 2180 0 3 1 {name=Rb8a2[10:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1980 0 3 1 {name=Rb8a1[7:1]
+C {sky130_fd_pr/res_high_po.sym} 2540 0 3 1 {name=Rb8b1[8:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2180 0 3 1 {name=Rb8a2[11:1]
+C {sky130_fd_pr/res_high_po.sym} 3060 0 3 1 {name=Rb8b2[10:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2540 0 3 1 {name=Rb8b1[7:1]
+C {sky130_fd_pr/res_high_po.sym} 3420 0 3 1 {name=Rb2a1[26:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3060 0 3 1 {name=Rb8b2[11:1]
-W=1.41
-L=7.48
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3420 0 3 1 {name=Rb2a1[40:1]
-W=1.41
-L=7.48
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3670 0 3 1 {name=Rb2b1[40:1]
+C {sky130_fd_pr/res_high_po.sym} 3670 0 3 1 {name=Rb2b1[26:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -324,13 +311,13 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -240 3 1 {name=M4se
 L=0.15
-W=720
-nf=144
+W=240
+nf=48
 mult=1
-ad=104.4
-pd=761.8
-as=105.8
-ps=772.3
+ad=34.8
+pd=253.92
+as=36.25
+ps=264.5
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -345,13 +332,13 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -240 3 1 {name=M8se
 L=0.15
-W=720
-nf=144
+W=240
+nf=48
 mult=1
-ad=104.4
-pd=761.8
-as=105.8
-ps=772.3
+ad=34.8
+pd=253.92
+as=36.25
+ps=264.5
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -370,13 +357,13 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=Rb1s2[15:1]
+C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=Rb1s2[10:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=Rb1s3[15:1]
+C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=Rb1s3[12:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -397,7 +384,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 360 660 0 0 {name=Rg1sh[12:1]
+C {sky130_fd_pr/res_high_po.sym} 360 660 0 0 {name=Rg1sh[4:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -409,7 +396,7 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1440 350 0 0 {name=Rb4s2[24:1]
+C {sky130_fd_pr/res_high_po.sym} 1440 350 0 0 {name=Rb4s2[8:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -430,7 +417,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 1200 660 0 0 {name=Rg4sh[6:1]
+C {sky130_fd_pr/res_high_po.sym} 1200 660 0 0 {name=Rg4sh[2:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -442,13 +429,13 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2280 350 0 0 {name=Rb8s2[5:1]
+C {sky130_fd_pr/res_high_po.sym} 2280 350 0 0 {name=Rb8s2[6:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2280 450 0 0 {name=Rb8s3[8:1]
+C {sky130_fd_pr/res_high_po.sym} 2280 450 0 0 {name=Rb8s3[7:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -469,7 +456,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2040 660 0 0 {name=Rg8sh[3:1]
+C {sky130_fd_pr/res_high_po.sym} 2040 660 0 0 {name=Rg8sh
 W=1.41
 L=7.48
 model=res_high_po
@@ -490,7 +477,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2520 360 0 0 {name=Rt01[38:1]
+C {sky130_fd_pr/res_high_po.sym} 2520 360 0 0 {name=Rt01[37:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -523,12 +510,6 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2760 560 0 0 {name=Rt13[3:1]
-W=1.41
-L=7.48
-model=res_high_po
-spiceprefix=X
-mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 230 0 0 {name=Mt2
 L=0.15
 W=2
@@ -550,25 +531,13 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3000 460 0 0 {name=Rt22[6:1]
-W=1.41
-L=7.48
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3000 560 0 0 {name=Rt23[7:1]
-W=1.41
-L=7.48
-model=res_high_po
-spiceprefix=X
-mult=1}
 C {sky130_fd_pr/res_high_po.sym} 3520 250 0 0 {name=Rb2s1
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3520 350 0 0 {name=Rb2s2[37:1]
+C {sky130_fd_pr/res_high_po.sym} 3520 350 0 0 {name=Rb2s2[18:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -589,7 +558,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 3280 660 0 0 {name=Rg2sh[6:1]
+C {sky130_fd_pr/res_high_po.sym} 3280 660 0 0 {name=Rg2sh[2:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -935,12 +904,8 @@ C {iopin.sym} 0 0 0 1 {name=p1 lab=in}
 C {lab_pin.sym} 100 -20 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 0 0 0 {name=l3 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 300 -20 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 0 0 0 {name=l5 sig_type=std_logic lab=b1a_0}
-C {lab_pin.sym} 500 -20 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 0 0 0 {name=l7 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 700 -20 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 0 0 0 {name=l9 sig_type=std_logic lab=b1b_0}
-C {lab_pin.sym} 920 -20 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 0 0 0 {name=l11 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1140 -20 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 0 0 0 {name=l13 sig_type=std_logic lab=b4a_0}
@@ -982,8 +947,8 @@ C {lab_pin.sym} 600 480 0 0 {name=l48 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 630 670 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 670 0 0 {name=l50 sig_type=std_logic lab=g1sh}
 C {lab_pin.sym} 340 660 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 630 0 0 {name=l52 sig_type=std_logic lab=d1,g1sh_[0..10]}
-C {lab_pin.sym} 360 690 0 0 {name=l53 sig_type=std_logic lab=g1sh_[0..10],g1sh}
+C {lab_pin.sym} 360 630 0 0 {name=l52 sig_type=std_logic lab=d1,g1sh_[0..2]}
+C {lab_pin.sym} 360 690 0 0 {name=l53 sig_type=std_logic lab=g1sh_[0..2],g1sh}
 C {lab_pin.sym} 1420 250 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 350 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 280 0 0 {name=l56 sig_type=std_logic lab=b4s_0}
@@ -991,8 +956,8 @@ C {lab_pin.sym} 1440 380 0 0 {name=l57 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1470 670 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 670 0 0 {name=l59 sig_type=std_logic lab=g4sh}
 C {lab_pin.sym} 1180 660 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1200 630 0 0 {name=l61 sig_type=std_logic lab=d4,g4sh_[0..4]}
-C {lab_pin.sym} 1200 690 0 0 {name=l62 sig_type=std_logic lab=g4sh_[0..4],g4sh}
+C {lab_pin.sym} 1200 630 0 0 {name=l61 sig_type=std_logic lab=d4,g4sh_0}
+C {lab_pin.sym} 1200 690 0 0 {name=l62 sig_type=std_logic lab=g4sh_0,g4sh}
 C {lab_pin.sym} 2260 250 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 350 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 280 0 0 {name=l65 sig_type=std_logic lab=b8s_0}
@@ -1002,14 +967,14 @@ C {lab_pin.sym} 2280 620 0 0 {name=l68 sig_type=std_logic lab=x8}
 C {lab_pin.sym} 2310 670 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2240 670 0 0 {name=l70 sig_type=std_logic lab=g8sh}
 C {lab_pin.sym} 2020 660 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2040 630 0 0 {name=l72 sig_type=std_logic lab=d8,g8sh_[0..1]}
-C {lab_pin.sym} 2040 690 0 0 {name=l73 sig_type=std_logic lab=g8sh_[0..1],g8sh}
+C {lab_pin.sym} 2040 630 0 0 {name=l72 sig_type=std_logic lab=d8}
+C {lab_pin.sym} 2040 690 0 0 {name=l73 sig_type=std_logic lab=g8sh}
 C {lab_pin.sym} 2520 260 0 0 {name=l74 sig_type=std_logic lab=n80}
 C {lab_pin.sym} 2480 230 0 0 {name=l75 sig_type=std_logic lab=gt0}
 C {lab_pin.sym} 2550 230 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 360 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 330 0 0 {name=l78 sig_type=std_logic lab=n80,t0_[0..36]}
-C {lab_pin.sym} 2520 390 0 0 {name=l79 sig_type=std_logic lab=t0_[0..36],x8}
+C {lab_pin.sym} 2520 330 0 0 {name=l78 sig_type=std_logic lab=n80,t0_[0..35]}
+C {lab_pin.sym} 2520 390 0 0 {name=l79 sig_type=std_logic lab=t0_[0..35],x8}
 C {lab_pin.sym} 2760 260 0 0 {name=l80 sig_type=std_logic lab=n81}
 C {lab_pin.sym} 2720 230 0 0 {name=l81 sig_type=std_logic lab=gt1}
 C {lab_pin.sym} 2790 230 0 1 {name=l82 sig_type=std_logic lab=vss}
@@ -1018,18 +983,12 @@ C {lab_pin.sym} 2760 330 0 0 {name=l84 sig_type=std_logic lab=n81,t1_[0..16]}
 C {lab_pin.sym} 2760 390 0 0 {name=l85 sig_type=std_logic lab=t1_[0..16],t1_17}
 C {lab_pin.sym} 2740 460 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2760 430 0 0 {name=l87 sig_type=std_logic lab=t1_17}
-C {lab_pin.sym} 2740 560 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2760 490 0 0 {name=l89 sig_type=std_logic lab=t1_18}
 C {lab_pin.sym} 3000 260 0 0 {name=l90 sig_type=std_logic lab=n82}
 C {lab_pin.sym} 2960 230 0 0 {name=l91 sig_type=std_logic lab=gt2}
 C {lab_pin.sym} 3030 230 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 360 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 330 0 0 {name=l94 sig_type=std_logic lab=n82,t2_[0..7]}
-C {lab_pin.sym} 3000 390 0 0 {name=l95 sig_type=std_logic lab=t2_[0..7],t2_8}
-C {lab_pin.sym} 2980 460 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3000 430 0 0 {name=l97 sig_type=std_logic lab=t2_8}
-C {lab_pin.sym} 2980 560 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3000 490 0 0 {name=l99 sig_type=std_logic lab=t2_9}
+C {lab_pin.sym} 3000 390 0 0 {name=l95 sig_type=std_logic lab=t2_[0..7],x8}
 C {lab_pin.sym} 3500 250 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3500 350 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 280 0 0 {name=l102 sig_type=std_logic lab=b2s_0}
@@ -1037,8 +996,8 @@ C {lab_pin.sym} 3520 380 0 0 {name=l103 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 3550 670 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 670 0 0 {name=l105 sig_type=std_logic lab=g2sh}
 C {lab_pin.sym} 3260 660 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3280 630 0 0 {name=l107 sig_type=std_logic lab=d2,g2sh_[0..4]}
-C {lab_pin.sym} 3280 690 0 0 {name=l108 sig_type=std_logic lab=g2sh_[0..4],g2sh}
+C {lab_pin.sym} 3280 630 0 0 {name=l107 sig_type=std_logic lab=d2,g2sh_0}
+C {lab_pin.sym} 3280 690 0 0 {name=l108 sig_type=std_logic lab=g2sh_0,g2sh}
 C {lab_pin.sym} 3800 250 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {iopin.sym} 3920 760 0 0 {name=p110 lab=cm}
 C {lab_pin.sym} 410 900 0 1 {name=l111 sig_type=std_logic lab=vdd}
@@ -1090,3 +1049,25 @@ C {iopin.sym} 0 980 0 1 {name=p156 lab=a3}
 C {iopin.sym} 0 1010 0 1 {name=p157 lab=t80}
 C {iopin.sym} 0 1040 0 1 {name=p158 lab=t81}
 C {iopin.sym} 0 1070 0 1 {name=p159 lab=t82}
+N 600 120 760 120 {}
+N 760 120 760 300 {}
+N 760 360 760 560 {}
+N 760 560 600 560 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 330 0 0 {name=Cc1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {0.40 pF, gives the attenuating state the loss of the through state at 10 MHz} 780 370 0 0 0.2 0.2 {}
+N 1440 120 1600 120 {}
+N 1600 120 1600 300 {}
+N 1600 360 1600 560 {}
+N 1600 560 1440 560 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 330 0 0 {name=Cc4 model=cap_mim_m3_1 W=17.15 L=17.15 MF=1 spiceprefix=X}
+T {0.60 pF, same role} 1620 370 0 0 0.2 0.2 {}
+N 3520 120 3680 120 {}
+N 3680 120 3680 300 {}
+N 3680 360 3680 560 {}
+N 3680 560 3520 560 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 330 0 0 {name=Cc2 model=cap_mim_m3_1 W=18.55 L=18.55 MF=1 spiceprefix=X}
+T {0.70 pF, same role} 3700 370 0 0 0.2 0.2 {}
+N 2410 170 2410 510 {}
+N 2410 570 2410 620 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 540 0 0 {name=Cc8 model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 spiceprefix=X}
+T {1.2 pF, same role} 2300 580 0 0 0.2 0.2 {}

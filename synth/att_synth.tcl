@@ -366,18 +366,18 @@ proc att::best_code {design} {
     return $best
 }
 
-# nearest networks first, then a few passes over the other options of each bit resistor;
-# each unit is charged 1e-5 dB so that a large network must earn its place
+# networks within 2% of each value, nearest first, then a few passes over the other options of
+# each bit resistor; each unit is charged 1e-4 dB so that a large network must earn its place
 proc att::quantised_cost {design} {
     set units 0
     foreach name [resistor_names] { incr units [lindex [dict get $design network $name] 3] }
-    expr {abs([lindex [worst [step_errors $design]] 1]) + 1e-5 * $units}
+    expr {abs([lindex [worst [step_errors $design]] 1]) + 1e-4 * $units}
 }
 
 proc att::quantise {design unit limit} {
     set options {}
     foreach name [resistor_names] {
-        set list [candidates [resistor_get $design $name] $unit $limit 0.002]
+        set list [candidates [resistor_get $design $name] $unit $limit 0.02]
         if {[llength $list] == 0} {
             error "no unit network within 2% of $name = [resistor_get $design $name] Ohm"
         }

@@ -97,16 +97,16 @@ proc compare_netlists {first second} {
     return $message
 }
 
-# drawn schematic against the first cut
+# drawn schematic against the resized design
 
-test netlist_matches_first_cut {att_core netlists to the first cut's devices, device for device} -body {
+test netlist_matches_reference {att_core netlists to the resized design, device for device} -body {
     compare_netlists $built $reference
 } -result {}
 
-test reference_size {the reference holds the first cut's 659 units and 31 transistors} -body {
+test reference_size {the reference holds the resized design's 419 units, 31 transistors and 4 capacitors} -body {
     set devices [read_devices $reference]
     list [llength [lsearch -all -index 0 $devices {x sky130_fd_pr__res_high_po}]] [llength $devices]
-} -result {659 690}
+} -result {419 454}
 
 # comparison on small netlists
 
