@@ -49,5 +49,25 @@ foreach st 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 echo "step_err_db = $worst"
+
+* glitch: worst deviation from the settled waveform in the 100 ns after each code change, the
+* settled waveform being the same instants one signal period later
+linearize v(out)
+let dt = time[1] - time[0]
+let period_points = floor(1e-6/dt + 0.5)
+let window_points = floor(100e-9/dt + 0.5)
+set glitch = 0
+foreach st 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let first = floor((5e-6 + $st*3e-6 - time[0])/dt + 0.5)
+  let last = first + window_points
+  let now = v(out)[first, last]
+  let later = v(out)[first + period_points, last + period_points]
+  let deviation = 1000*vecmax(abs(now - later))
+  echo "change to state $st glitch $&deviation mV"
+  if deviation > $glitch
+    set glitch = "$&deviation"
+  end
+end
+echo "glitch_mv = $glitch"
 .endc
 .end

@@ -48,6 +48,9 @@ foreach range 0 1
   end
   if $range = 0
     echo "dac_step_mv = $&step_mv"
+    echo "vos_fast_mv = $trim_mv"
+  else
+    echo "vos_lp_mv = $trim_mv"
   end
 end
 echo "vos_mv = $worst"
