@@ -5,28 +5,28 @@ V {}
 S {}
 E {}
 T {1k source, 2 units in parallel} 40 -70 0 0 0.2 0.2 {}
-T {r1 35.73 ohm each side} 260 -70 0 0 0.2 0.2 {}
-T {r1 242.7 ohm each side} 1100 -70 0 0 0.2 0.2 {}
-T {r1 450.1 ohm each side} 1940 -70 0 0 0.2 0.2 {}
-T {r1 76.95 ohm each side} 3380 -70 0 0 0.2 0.2 {}
-T {3.5 ohm at tt, sized by thd against capacitance} 1520 -200 0 0 0.2 0.2 {}
-T {1k, rg x cg of every bit as in the 240 um switch} 1580 -330 0 0 0.2 0.2 {}
-T {3.5 ohm at tt, sized by thd against capacitance} 2660 -200 0 0 0.2 0.2 {}
-T {1k, rg x cg of every bit as in the 240 um switch} 2720 -330 0 0 0.2 0.2 {}
-T {r2 4368 ohm} 380 400 0 0 0.2 0.2 {}
+T {r1 74.10 ohm each side} 260 -70 0 0 0.2 0.2 {}
+T {r1 235.4 ohm each side} 1100 -70 0 0 0.2 0.2 {}
+T {r1 483.5 ohm each side} 1940 -70 0 0 0.2 0.2 {}
+T {r1 40.83 ohm each side} 3380 -70 0 0 0.2 0.2 {}
+T {2.65 ohm at tt, sized by thd against capacitance} 1520 -200 0 0 0.2 0.2 {}
+T {1k, rg x cg of every bit as in the 320 um switch} 1580 -330 0 0 0.2 0.2 {}
+T {2.65 ohm at tt, sized by thd against capacitance} 2660 -200 0 0 0.2 0.2 {}
+T {1k, rg x cg of every bit as in the 320 um switch} 2720 -330 0 0 0.2 0.2 {}
+T {r2 4377 ohm} 380 400 0 0 0.2 0.2 {}
 T {28.3 ohm at tt, 0.65% of arm} 660 710 0 0 0.2 0.2 {}
 T {8k for 30 um} 380 710 0 0 0.2 0.2 {}
-T {r2 2251 ohm} 1220 300 0 0 0.2 0.2 {}
-T {14.1 ohm at tt, 0.63% of arm} 1500 710 0 0 0.2 0.2 {}
+T {r2 2167 ohm} 1220 300 0 0 0.2 0.2 {}
+T {14.1 ohm at tt, 0.65% of arm} 1500 710 0 0 0.2 0.2 {}
 T {4k for 60 um} 1220 710 0 0 0.2 0.2 {}
-T {r2 1019 ohm, trim branches in parallel} 1950 350 0 0 0.2 0.2 {}
-T {7.1 ohm at tt, 0.69% of arm} 2340 710 0 0 0.2 0.2 {}
+T {r2 1100 ohm, trim branches in parallel} 1950 350 0 0 0.2 0.2 {}
+T {7.1 ohm at tt, 0.64% of arm} 2340 710 0 0 0.2 0.2 {}
 T {2k for 120 um} 2060 710 0 0 0.2 0.2 {}
-T {0.05 db branch 7.402e+04 ohm} 2540 590 0 0 0.2 0.2 {}
-T {0.1 db branch 3.701e+04 ohm} 2780 590 0 0 0.2 0.2 {}
-T {0.2 db branch 1.801e+04 ohm} 3020 590 0 0 0.2 0.2 {}
-T {trim switches 437 ohm, 0.6% to 2.4% of branch} 3120 220 0 0 0.2 0.2 {}
-T {r2 2112 ohm} 3300 300 0 0 0.2 0.2 {}
+T {0.05 db branch 7.846e+04 ohm} 2540 590 0 0 0.2 0.2 {}
+T {0.1 db branch 3.945e+04 ohm} 2780 590 0 0 0.2 0.2 {}
+T {0.2 db branch 1.961e+04 ohm} 3020 590 0 0 0.2 0.2 {}
+T {trim switches 437 ohm, 0.6% to 2.2% of branch} 3120 220 0 0 0.2 0.2 {}
+T {r2 2106 ohm} 3300 300 0 0 0.2 0.2 {}
 T {14.1 ohm at tt, 0.67% of arm} 3580 710 0 0 0.2 0.2 {}
 T {4k for 60 um} 3300 710 0 0 0.2 0.2 {}
 T {1k termination, 2 units in parallel} 3840 310 0 0 0.2 0.2 {}
@@ -96,7 +96,8 @@ N 600 700 600 760 {}
 N 600 670 630 670 {}
 N 1440 0 1440 220 {}
 N 1440 280 1440 320 {}
-N 1440 380 1440 640 {}
+N 1440 380 1440 420 {}
+N 1440 480 1440 640 {}
 N 1440 700 1440 760 {}
 N 1440 670 1470 670 {}
 N 2280 0 2280 220 {}
@@ -114,7 +115,9 @@ N 2760 230 2790 230 {}
 N 2760 490 2760 620 {}
 N 3000 170 3000 200 {}
 N 3000 230 3030 230 {}
-N 2280 620 2760 620 {}
+N 3000 490 3000 530 {}
+N 3000 590 3000 620 {}
+N 2280 620 3000 620 {}
 N 3520 0 3520 220 {}
 N 3520 280 3520 320 {}
 N 3520 380 3520 640 {}
@@ -237,19 +240,19 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 300 0 3 1 {name=Rb1a[56:1]
+C {sky130_fd_pr/res_high_po.sym} 300 0 3 1 {name=Rb1a[27:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 700 0 3 1 {name=Rb1b[56:1]
+C {sky130_fd_pr/res_high_po.sym} 700 0 3 1 {name=Rb1b[27:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1140 0 3 1 {name=Rb4a1[16:1]
+C {sky130_fd_pr/res_high_po.sym} 1140 0 3 1 {name=Rb4a1[17:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -261,7 +264,7 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1540 0 3 1 {name=Rb4b1[16:1]
+C {sky130_fd_pr/res_high_po.sym} 1540 0 3 1 {name=Rb4b1[17:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -273,37 +276,37 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1980 0 3 1 {name=Rb8a1[8:1]
+C {sky130_fd_pr/res_high_po.sym} 1980 0 3 1 {name=Rb8a1[5:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2180 0 3 1 {name=Rb8a2[10:1]
+C {sky130_fd_pr/res_high_po.sym} 2180 0 3 1 {name=Rb8a2[24:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2540 0 3 1 {name=Rb8b1[8:1]
+C {sky130_fd_pr/res_high_po.sym} 2540 0 3 1 {name=Rb8b1[5:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3060 0 3 1 {name=Rb8b2[10:1]
+C {sky130_fd_pr/res_high_po.sym} 3060 0 3 1 {name=Rb8b2[24:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3420 0 3 1 {name=Rb2a1[26:1]
+C {sky130_fd_pr/res_high_po.sym} 3420 0 3 1 {name=Rb2a1[49:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3670 0 3 1 {name=Rb2b1[26:1]
+C {sky130_fd_pr/res_high_po.sym} 3670 0 3 1 {name=Rb2b1[49:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -311,13 +314,13 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -240 3 1 {name=M4se
 L=0.15
-W=240
-nf=48
+W=320
+nf=64
 mult=1
-ad=34.8
-pd=253.92
-as=36.25
-ps=264.5
+ad=46.4
+pd=338.56
+as=47.85
+ps=349.14
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -332,13 +335,13 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -240 3 1 {name=M8se
 L=0.15
-W=240
-nf=48
+W=320
+nf=64
 mult=1
-ad=34.8
-pd=253.92
-as=36.25
-ps=264.5
+ad=46.4
+pd=338.56
+as=47.85
+ps=349.14
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -357,13 +360,13 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=Rb1s2[10:1]
+C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=Rb1s2[9:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=Rb1s3[12:1]
+C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=Rb1s3[13:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -390,13 +393,13 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1440 250 0 0 {name=Rb4s1
+C {sky130_fd_pr/res_high_po.sym} 1440 250 0 0 {name=Rb4s1[2:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1440 350 0 0 {name=Rb4s2[8:1]
+C {sky130_fd_pr/res_high_po.sym} 1440 350 0 0 {name=Rb4s2[3:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -423,19 +426,19 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2280 250 0 0 {name=Rb8s1[5:1]
+C {sky130_fd_pr/res_high_po.sym} 2280 250 0 0 {name=Rb8s1[4:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2280 350 0 0 {name=Rb8s2[6:1]
+C {sky130_fd_pr/res_high_po.sym} 2280 350 0 0 {name=Rb8s2[5:1]
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2280 450 0 0 {name=Rb8s3[7:1]
+C {sky130_fd_pr/res_high_po.sym} 2280 450 0 0 {name=Rb8s3[10:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -477,7 +480,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2520 360 0 0 {name=Rt01[37:1]
+C {sky130_fd_pr/res_high_po.sym} 2520 360 0 0 {name=Rt01[39:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -498,7 +501,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2760 360 0 0 {name=Rt11[18:1]
+C {sky130_fd_pr/res_high_po.sym} 2760 360 0 0 {name=Rt11[19:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -531,13 +534,25 @@ L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 460 0 0 {name=Rt22[3:1]
+W=1.41
+L=7.48
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 560 0 0 {name=Rt23[4:1]
+W=1.41
+L=7.48
+model=res_high_po
+spiceprefix=X
+mult=1}
 C {sky130_fd_pr/res_high_po.sym} 3520 250 0 0 {name=Rb2s1
 W=1.41
 L=7.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3520 350 0 0 {name=Rb2s2[18:1]
+C {sky130_fd_pr/res_high_po.sym} 3520 350 0 0 {name=Rb2s2[19:1]
 W=1.41
 L=7.48
 model=res_high_po
@@ -952,7 +967,15 @@ C {lab_pin.sym} 360 690 0 0 {name=l53 sig_type=std_logic lab=g1sh_[0..2],g1sh}
 C {lab_pin.sym} 1420 250 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 350 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 280 0 0 {name=l56 sig_type=std_logic lab=b4s_0}
-C {lab_pin.sym} 1440 380 0 0 {name=l57 sig_type=std_logic lab=x4}
+C {lab_pin.sym} 1440 380 0 0 {name=l57 sig_type=std_logic lab=b4s_1}
+C {lab_pin.sym} 1440 480 0 0 {name=l200 sig_type=std_logic lab=x4}
+C {lab_pin.sym} 1420 450 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1440 450 0 0 {name=Rb4s3[4:1]
+W=1.41
+L=7.48
+model=res_high_po
+spiceprefix=X
+mult=1}
 C {lab_pin.sym} 1470 670 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 670 0 0 {name=l59 sig_type=std_logic lab=g4sh}
 C {lab_pin.sym} 1180 660 0 0 {name=l60 sig_type=std_logic lab=vss}
@@ -973,22 +996,26 @@ C {lab_pin.sym} 2520 260 0 0 {name=l74 sig_type=std_logic lab=n80}
 C {lab_pin.sym} 2480 230 0 0 {name=l75 sig_type=std_logic lab=gt0}
 C {lab_pin.sym} 2550 230 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2500 360 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 330 0 0 {name=l78 sig_type=std_logic lab=n80,t0_[0..35]}
-C {lab_pin.sym} 2520 390 0 0 {name=l79 sig_type=std_logic lab=t0_[0..35],x8}
+C {lab_pin.sym} 2520 330 0 0 {name=l78 sig_type=std_logic lab=n80,t0_[0..37]}
+C {lab_pin.sym} 2520 390 0 0 {name=l79 sig_type=std_logic lab=t0_[0..37],x8}
 C {lab_pin.sym} 2760 260 0 0 {name=l80 sig_type=std_logic lab=n81}
 C {lab_pin.sym} 2720 230 0 0 {name=l81 sig_type=std_logic lab=gt1}
 C {lab_pin.sym} 2790 230 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 360 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2760 330 0 0 {name=l84 sig_type=std_logic lab=n81,t1_[0..16]}
-C {lab_pin.sym} 2760 390 0 0 {name=l85 sig_type=std_logic lab=t1_[0..16],t1_17}
+C {lab_pin.sym} 2760 330 0 0 {name=l84 sig_type=std_logic lab=n81,t1_[0..17]}
+C {lab_pin.sym} 2760 390 0 0 {name=l85 sig_type=std_logic lab=t1_[0..17],t1_18}
 C {lab_pin.sym} 2740 460 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2760 430 0 0 {name=l87 sig_type=std_logic lab=t1_17}
+C {lab_pin.sym} 2760 430 0 0 {name=l87 sig_type=std_logic lab=t1_18}
 C {lab_pin.sym} 3000 260 0 0 {name=l90 sig_type=std_logic lab=n82}
 C {lab_pin.sym} 2960 230 0 0 {name=l91 sig_type=std_logic lab=gt2}
 C {lab_pin.sym} 3030 230 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 360 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 330 0 0 {name=l94 sig_type=std_logic lab=n82,t2_[0..7]}
-C {lab_pin.sym} 3000 390 0 0 {name=l95 sig_type=std_logic lab=t2_[0..7],x8}
+C {lab_pin.sym} 3000 390 0 0 {name=l95 sig_type=std_logic lab=t2_[0..7],t2_8}
+C {lab_pin.sym} 2980 460 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3000 430 0 0 {name=l97 sig_type=std_logic lab=t2_8}
+C {lab_pin.sym} 2980 560 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3000 490 0 0 {name=l99 sig_type=std_logic lab=t2_9}
 C {lab_pin.sym} 3500 250 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3500 350 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 280 0 0 {name=l102 sig_type=std_logic lab=b2s_0}
@@ -1053,21 +1080,21 @@ N 600 120 760 120 {}
 N 760 120 760 300 {}
 N 760 360 760 560 {}
 N 760 560 600 560 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 330 0 0 {name=Cc1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-T {0.40 pF, gives the attenuating state the loss of the through state at 10 MHz} 780 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 330 0 0 {name=Cc1 model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+T {0.45 pF, gives the attenuating state the loss of the through state at 10 MHz} 780 370 0 0 0.2 0.2 {}
 N 1440 120 1600 120 {}
 N 1600 120 1600 300 {}
 N 1600 360 1600 560 {}
 N 1600 560 1440 560 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 330 0 0 {name=Cc4 model=cap_mim_m3_1 W=17.15 L=17.15 MF=1 spiceprefix=X}
-T {0.60 pF, same role} 1620 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 330 0 0 {name=Cc4 model=cap_mim_m3_1 W=18.55 L=18.55 MF=1 spiceprefix=X}
+T {0.70 pF, same role} 1620 370 0 0 0.2 0.2 {}
 N 3520 120 3680 120 {}
 N 3680 120 3680 300 {}
 N 3680 360 3680 560 {}
 N 3680 560 3520 560 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 330 0 0 {name=Cc2 model=cap_mim_m3_1 W=18.55 L=18.55 MF=1 spiceprefix=X}
-T {0.70 pF, same role} 3700 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 330 0 0 {name=Cc2 model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
+T {0.80 pF, same role} 3700 370 0 0 0.2 0.2 {}
 N 2410 170 2410 510 {}
 N 2410 570 2410 620 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 540 0 0 {name=Cc8 model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 spiceprefix=X}
-T {1.2 pF, same role} 2300 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 540 0 0 {name=Cc8 model=cap_mim_m3_1 W=25.35 L=25.35 MF=1 spiceprefix=X}
+T {1.3 pF, same role} 2300 580 0 0 0.2 0.2 {}

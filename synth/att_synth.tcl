@@ -200,11 +200,15 @@ proc att::insertion_loss {design {code 4}} {
 }
 
 # the state 0 loss is held by a penalty, because the 1 and 2 dB bits alone would otherwise
-# buy step accuracy with several dB of loss
+# buy step accuracy with several dB of loss. The worst error leaves the split of series
+# resistance between the 1 and 2 dB bits nearly free, so their parallel units are charged
+# 1e-5 dB each, which takes the split with the fewest units and makes the fit repeatable.
 proc att::fit_cost {design power vector} {
     set trial [with_resistors $design $vector]
     set errors [step_errors $trial]
-    set penalty [expr {10.0 * abs([insertion_loss $trial] - [dict get $design loss])}]
+    set unit [expr {2.0 * [dict get $trial rs]}]
+    set units [expr {2.0 * $unit * (1.0 / [dict get $trial r1 1] + 1.0 / [dict get $trial r1 2])}]
+    set penalty [expr {10.0 * abs([insertion_loss $trial] - [dict get $design loss]) + 1e-5 * $units}]
     if {$power eq "max"} { return [expr {abs([lindex [worst $errors] 1]) + $penalty}] }
     set sum 0.0
     foreach error $errors { set sum [expr {$sum + pow(abs($error), $power)}] }
@@ -366,7 +370,7 @@ proc att::best_code {design} {
     return $best
 }
 
-# networks within 2% of each value, nearest first, then a few passes over the other options of
+# networks within 0.5% of each value, nearest first, then a few passes over the other options of
 # each bit resistor; each unit is charged 1e-4 dB so that a large network must earn its place
 proc att::quantised_cost {design} {
     set units 0
@@ -377,9 +381,9 @@ proc att::quantised_cost {design} {
 proc att::quantise {design unit limit} {
     set options {}
     foreach name [resistor_names] {
-        set list [candidates [resistor_get $design $name] $unit $limit 0.02]
+        set list [candidates [resistor_get $design $name] $unit $limit 0.005]
         if {[llength $list] == 0} {
-            error "no unit network within 2% of $name = [resistor_get $design $name] Ohm"
+            error "no unit network within 0.5% of $name = [resistor_get $design $name] Ohm"
         }
         dict set options $name $list
         set design [resistor_set $design $name [expr {$unit * [lindex $list 0 0]}]]

@@ -103,10 +103,10 @@ test netlist_matches_reference {att_core netlists to the resized design, device 
     compare_netlists $built $reference
 } -result {}
 
-test reference_size {the reference holds the resized design's 419 units, 31 transistors and 4 capacitors} -body {
+test reference_size {the reference holds the resized design's 443 units, 31 transistors and 4 capacitors} -body {
     set devices [read_devices $reference]
     list [llength [lsearch -all -index 0 $devices {x sky130_fd_pr__res_high_po}]] [llength $devices]
-} -result {419 454}
+} -result {443 478}
 
 # comparison on small netlists
 
