@@ -3,7 +3,7 @@ LEAVES := att_core buffer cmdrv bias osdac
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/maat_ladder.toml
 
-.PHONY: all netlists synth synth-check test unit signoff main clean
+.PHONY: all netlists synth synth-check test unit signoff main mc clean
 
 all: netlists synth
 
@@ -20,7 +20,7 @@ synth: synth/att_synth.out
 synth/att_synth.out: synth/att_synth.tcl synth/att_synth.in
 	tclsh synth/att_synth.tcl -input synth/att_synth.in > $@.tmp && mv $@.tmp $@
 
-unit:
+unit: build/att_core.spice
 	tclsh tests/all.tcl
 
 main: netlists
@@ -38,6 +38,16 @@ synth-check:
 	diff synth/att_synth.out build/att_synth.out
 
 test: netlists synth-check unit signoff
+
+# outside CI: 200 dies of steps and offset at their worst corners, recorded in the design notes
+MC_SAMPLES := 200
+MC_STEPS_CORNER := ss_hot
+MC_OFFSET_CORNER := ss_cold
+
+mc: netlists
+	signoff sim $(CONFIG) steps --corner $(MC_STEPS_CORNER) --samples $(MC_SAMPLES) --out build/signoff/mc_steps
+	signoff sim $(CONFIG) offset --corner $(MC_OFFSET_CORNER) --samples $(MC_SAMPLES) --out build/signoff/mc_offset
+
 
 clean:
 	rm -rf build
