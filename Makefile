@@ -48,6 +48,5 @@ mc: netlists
 	signoff sim $(CONFIG) steps --corner $(MC_STEPS_CORNER) --samples $(MC_SAMPLES) --out build/signoff/mc_steps
 	signoff sim $(CONFIG) offset --corner $(MC_OFFSET_CORNER) --samples $(MC_SAMPLES) --out build/signoff/mc_offset
 
-
 clean:
 	rm -rf build
