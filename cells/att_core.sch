@@ -1080,21 +1080,21 @@ N 600 120 760 120 {}
 N 760 120 760 300 {}
 N 760 360 760 560 {}
 N 760 560 600 560 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 330 0 0 {name=Cc1 model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
-T {0.45 pF, gives the attenuating state the loss of the through state at 10 MHz} 780 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 330 0 0 {name=Cc1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+T {0.35 pF, gives the attenuating state the loss of the through state at 10 MHz} 780 370 0 0 0.2 0.2 {}
 N 1440 120 1600 120 {}
 N 1600 120 1600 300 {}
 N 1600 360 1600 560 {}
 N 1600 560 1440 560 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 330 0 0 {name=Cc4 model=cap_mim_m3_1 W=18.55 L=18.55 MF=1 spiceprefix=X}
-T {0.70 pF, same role} 1620 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 330 0 0 {name=Cc4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {0.52 pF, same role} 1620 370 0 0 0.2 0.2 {}
 N 3520 120 3680 120 {}
 N 3680 120 3680 300 {}
 N 3680 360 3680 560 {}
 N 3680 560 3520 560 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 330 0 0 {name=Cc2 model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
-T {0.80 pF, same role} 3700 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 330 0 0 {name=Cc2 model=cap_mim_m3_1 W=17.1 L=17.1 MF=1 spiceprefix=X}
+T {0.60 pF, same role} 3700 370 0 0 0.2 0.2 {}
 N 2410 170 2410 510 {}
 N 2410 570 2410 620 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 540 0 0 {name=Cc8 model=cap_mim_m3_1 W=25.35 L=25.35 MF=1 spiceprefix=X}
-T {1.3 pF, same role} 2300 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2410 540 0 0 {name=Cc8 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {0.98 pF, same role} 2300 580 0 0 0.2 0.2 {}
