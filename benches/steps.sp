@@ -30,13 +30,6 @@ foreach range 0 1
     alter va2 dc = $&pin2
     alter va3 dc = $&pin3
 
-*   untrimmed, code 4
-    set t8_trial = 4
-.include t8_pins.ctl
-    ac lin 1 10meg 10meg
-    let gain_db = db(v(out))
-    set gain_raw = "$&gain_db"
-
 *   trimmed, at 100 kHz, 1 MHz and 10 MHz
     set t8_trial = $t8_best
 .include t8_pins.ctl
@@ -51,6 +44,16 @@ foreach range 0 1
     set gain_1m = "$&g1m"
     set gain_trim = "$&g10m"
     set phase_now = "$&p10m"
+
+*   untrimmed, code 4, measured again only where the trim moved the code
+    set gain_raw = $gain_trim
+    if $t8_best <> 4
+      set t8_trial = 4
+.include t8_pins.ctl
+      ac lin 1 10meg 10meg
+      let gain_db = db(v(out))
+      set gain_raw = "$&gain_db"
+    end
     if $st = 0
       set ref_trim = $gain_trim
       set ref_1m = $gain_1m

@@ -16,43 +16,41 @@ set pin_level = 1.8
 set trim_bad = 0
 
 * 8 dB trim, least worst step error over states 8 to 15 at 10 MHz, the states that hold the
-* 8 dB bit; judged on state 8 alone the code can worsen the other states
+* 8 dB bit; judged on state 8 alone the code can worsen the other states. The score falls and
+* rises once over the codes, so the search walks down and up from code 4 while it improves.
+* State 0 does not hold the 8 dB bit, so its gain is taken once.
+alter va0 dc = 0
+alter va1 dc = 0
+alter va2 dc = 0
+alter va3 dc = 0
+op
+let trim_off = abs(v(tsense) - 27) + abs(v(vdd) - 1.8)
+if trim_off > 1e-3
+  set trim_bad = 1
+end
+ac lin 1 10meg 10meg
+let gain_db = db(v(out))
+set gain_0 = "$&gain_db"
+set t8_trial = 4
+.include t8_score.ctl
 set t8_best = 4
-set t8_err = 1e9
-foreach code 0 1 2 3 4 5 6 7
-  set t8_trial = $code
-.include t8_pins.ctl
-  alter va0 dc = 0
-  alter va1 dc = 0
-  alter va2 dc = 0
-  alter va3 dc = 0
-  op
-  let trim_off = abs(v(tsense) - 27) + abs(v(vdd) - 1.8)
-  if trim_off > 1e-3
-    set trim_bad = 1
-  end
-  ac lin 1 10meg 10meg
-  let gain_db = db(v(out))
-  set gain_0 = "$&gain_db"
-  alter va3 dc = 1.8
-  set score = 0
-  foreach st 8 9 10 11 12 13 14 15
-    let pin0 = 1.8*($st - 2*floor($st/2))
-    let pin1 = 1.8*(floor($st/2) - 2*floor($st/4))
-    let pin2 = 1.8*(floor($st/4) - 2*floor($st/8))
-    alter va0 dc = $&pin0
-    alter va1 dc = $&pin1
-    alter va2 dc = $&pin2
-    ac lin 1 10meg 10meg
-    let err_st = abs(db(v(out)) - $gain_0 + $st)
-    if err_st > $score
-      set score = "$&err_st"
+set t8_err = $score
+foreach direction -1 1
+  set t8_trial = 4
+  let walking = 1
+  while walking > 0
+    let next = $t8_trial + $direction
+    let walking = (next >= 0) & (next <= 7)
+    if walking > 0
+      set t8_trial = "$&next"
+.include t8_score.ctl
+      if $score < $t8_err
+        set t8_err = $score
+        set t8_best = $t8_trial
+      else
+        let walking = 0
+      end
     end
-  end
-  echo "search t8 $code worst of states 8 to 15 $score dB"
-  if $score < $t8_err
-    set t8_err = $score
-    set t8_best = $code
   end
 end
 alter va0 dc = 0
