@@ -37,18 +37,20 @@ set t8_best = 4
 set t8_err = $score
 foreach direction -1 1
   set t8_trial = 4
-  let walking = 1
-  while walking > 0
+  set walking = 1
+  while $walking > 0
     let next = $t8_trial + $direction
-    let walking = (next >= 0) & (next <= 7)
-    if walking > 0
-      set t8_trial = "$&next"
+    set next_code = "$&next"
+    set walking = 0
+    if $next_code >= 0
+      if $next_code <= 7
+        set t8_trial = $next_code
 .include t8_score.ctl
-      if $score < $t8_err
-        set t8_err = $score
-        set t8_best = $t8_trial
-      else
-        let walking = 0
+        if $score < $t8_err
+          set t8_err = $score
+          set t8_best = $t8_trial
+          set walking = 1
+        end
       end
     end
   end

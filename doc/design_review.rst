@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it by hand, from the
 kit's model parameters and ideal-resistor arithmetic, with no circuit simulation. A second reading
-of the plan added cases C1 and C2. The table keeps each case that held, the fix that the design
+of the plan added cases C1 and C2. The first cut in transistors was then read device by device and
+its benches were run at tt, ss_hot and five corners outside the locked set (findings D1 to D10),
+and the revised plan was read once more (E1 to E5). The second table keeps those findings. The table keeps each case that held, the fix that the design
 carries, and the bench or run that covers it. Every bench named here runs in CI at every corner
 unless the last column says otherwise.
 
@@ -110,3 +112,104 @@ unless the last column says otherwise.
        low-power quiescent current is budgeted at 0.65 mA or less.
      - supply, with signal; the clocked register is not built yet, so its current is not in the
        figure
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The 8 dB code with the least state 8 error left the trimmed worst state above the untrimmed
+       one in 46 of 100 dies.
+     - loses margin
+     - The code with the least worst error over states 8 to 15 at 10 MHz, found at 27 C and 1.8 V.
+       The synthesis script picks its code the same way.
+     - steps prints each searched code's score and the untrimmed figure; the script's test of a
+       known case (code 3, not 4)
+   * - D2
+     - The synthesis carried measured 10 MHz offsets, so the steps erred by up to 0.19 dB at
+       100 kHz, and 720 um series switches spread the phase by 6.6 to 8.1 degrees.
+     - blocks function below 10 MHz
+     - Series switches of 320 um, a synthesis fitted to low-frequency values with switch
+       resistances from an operating point, and a MIM capacitor across each shunt arm that gives
+       the attenuating state the loss of its through state.
+     - steps prints step_err_100k_db and flatness_db; own row step_error_100k at five corners with
+       20 dies
+   * - D3
+     - bandwidth_fast missed at three high/high crossings and pm_buffer at ss_cold_lowrc.
+     - blocks bandwidth_fast and pm_buffer at crossings
+     - Smaller series switches lift the attenuator, and the buffer's margin no longer rests on the
+       lead capacitor.
+     - signoff/crossings.toml in CI (five crossings)
+   * - D4
+     - Trimmed offset drifted to about 2% of dies over 2 mV at ss_cold.
+     - loses margin
+     - Degenerated fold current sources shared by both ranges, so their weight no longer moves
+       with the range.
+     - offset in CI; make mc (200 dies)
+   * - D5
+     - 5% bandwidth and 4% phase margin on the schematic.
+     - loses margin
+     - 60 MHz and 60 degrees on the schematic at every locked corner.
+     - ac and stability in CI
+   * - D6
+     - Re(Zcm) 1.76 Ohm and abs(Zcm) 10.9 Ohm in low-power at ss_hot.
+     - loses margin
+     - One bias for both ranges, a longer follower and a starved floating pair.
+     - stability prints both at every corner in both configurations
+   * - D7
+     - Every operating point starts with dynamic gmin stepping.
+     - CI time
+     - Not mended. The buffer and the cm driver each fail direct Newton iteration alone, and a plain
+       two-stage amplifier needs 100 to 150 iterations in the simulator mode that signoff sets for
+       the kit. The steps
+       search was cut instead.
+     - CI time in the README; the design notes record the attempts
+   * - D8
+     - att_core was a grid of devices joined by labels.
+     - unreadable design
+     - Redrawn by function with vector instances; the other four leaves follow.
+     - tests/att_core_netlist.test against the resized design's netlist
+   * - D9
+     - The stability bench copied the top's wiring.
+     - wrong measurement after a change
+     - The top is one subcircuit with both loop points as ports, which the bench instantiates.
+     - stability uses maat_ladder_loops from the top's own file
+   * - D10
+     - A code change dipped the output by 0.22 V for about 5 ns.
+     - datasheet figure missing
+     - Smaller series switches inject less charge. The figure is reported.
+     - main prints glitch_mv
+   * - E1
+     - 60 MHz at the locked corners lands near 48 MHz at the worst crossing.
+     - blocks bandwidth_fast at a crossing
+     - The crossings are judged in CI with the locked corners.
+     - signoff/crossings.toml
+   * - E2
+     - A 16-state criterion for the 8 dB trim ties where the worst state lies below 8.
+     - blocks step_error
+     - The criterion is states 8 to 15.
+     - steps prints each code's score
+   * - E3
+     - reset would draw a new mismatch die at each trim step.
+     - none
+     - Does not hold: signoff keeps a run's mismatch across alterparam and reset.
+     - the dac step that offset prints, which is a difference of two resets
+   * - E4
+     - The cm budget and the FVF target disagreed, and the cm wiring is not extracted.
+     - blocks step_error
+     - 0.6 Ohm of movement for driver and wiring together from the 0.5 Ohm the synthesis assumes;
+       the wiring is held below 0.1 Ohm by drawn width in the layout.
+     - stability prints Re(Zcm) in both ranges at every corner
+   * - E5
+     - 20 fixed dies can all pass where 1.6% of dies miss.
+     - loses margin
+     - Own rows hold each range's signed offset at three sigma about the mean.
+     - offset_fast_spread and offset_lp_spread; make mc
