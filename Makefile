@@ -3,7 +3,7 @@ LEAVES := att_core buffer cmdrv bias osdac
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/maat_ladder.toml
 
-.PHONY: all netlists synth synth-check test unit signoff main mc clean
+.PHONY: all netlists synth synth-check test unit signoff main mc mc-steps mc-offset clean
 
 all: netlists synth
 
@@ -42,11 +42,16 @@ test: netlists synth-check unit signoff
 # outside CI: 200 dies of steps and offset at their worst corners, recorded in the design notes
 MC_SAMPLES := 200
 MC_STEPS_CORNER := ss_hot
-MC_OFFSET_CORNER := ss_cold
+MC_OFFSET_CORNER := ff_hot
+MC_JOBS := 8
 
-mc: netlists
-	signoff sim $(CONFIG) steps --corner $(MC_STEPS_CORNER) --samples $(MC_SAMPLES) --out build/signoff/mc_steps
-	signoff sim $(CONFIG) offset --corner $(MC_OFFSET_CORNER) --samples $(MC_SAMPLES) --out build/signoff/mc_offset
+mc: mc-steps mc-offset
+
+mc-steps: netlists
+	signoff sim $(CONFIG) steps --corner $(MC_STEPS_CORNER) --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/signoff/mc_steps
+
+mc-offset: netlists
+	signoff sim $(CONFIG) offset --corner $(MC_OFFSET_CORNER) --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/signoff/mc_offset
 
 clean:
 	rm -rf build

@@ -18,9 +18,11 @@ Resistor units
 --------------
 
 Units of 600 Ohm (w = 1.41 um) showed 2.4 % sigma in a mismatch run, far above the step budget.
-Every resistor is now built from 2 kOhm units of w = 1.41 um and l = 7.48 um, in series and in
-parallel, and the buffer's Rf and Rg from 2.4 kOhm units. Low-value arms therefore need many
-units in parallel (121 units for each series arm of the 1 dB bit).
+Every resistor of att_core is now built from 2 kOhm units of w = 1.41 um and l = 7.48 um, in
+series and in parallel, and the buffer's Rf and Rg from 2.4 kOhm units (l = 9.214 um), 9 and 7
+segments of 6 units in parallel. Low-value arms need many units in parallel: each series arm of the
+1 dB bit is 27 units in parallel, of the 2 dB bit 49. The ladder, its trim and its two ports use
+430 units (synthesis output).
 
 Model bins
 ----------
@@ -67,7 +69,9 @@ The buffer's pmos mirror (l = 1 um, w = 20 um) put a pole near the crossover. It
 l = 0.5 um, and the Miller capacitors went from 15 um to 12.5 um square. The width of 24 um
 puts the mirror's vsg near that of the output pfet, because with w = 10 um the mirror's two vds
 differed by 0.12 V and the fast range had 1.26 mV of systematic offset. The worst bandwidth rose
-to 52.7 MHz (ss_cold) and the least buffer phase margin is 57.2 degrees (ff_cold).
+to 52.7 MHz (ss_cold) and the least buffer phase margin is 57.2 degrees (ff_cold). These were the
+first cut's figures; the series switches and the buffer have since been resized (see "Flat steps
+over the band" and "Bandwidth and phase margin at the crossings").
 
 Offset after a range change
 ---------------------------
@@ -83,23 +87,280 @@ low-power cascode's margin at ff_hot and moved the worst sample by 0.07 mV only,
 kept. The search now runs on the mean of both ranges' residues and then keeps the neighbouring code
 with the smaller worse range. The range change then costs half its size in each range, and the worst
 of 20 samples at ff_hot fell to 1.24 mV. The whole run on commit 1b0892d gives 1.76 mV at worst
-(ss_cold, sample 5).
+(ss_cold, sample 5). The fold current sources were later made one device a side for both ranges
+(see "Offset weight of the fold current sources").
 
-Open items
-----------
 
-The steps are synthesised to be exact at 10 MHz, and state 0 loses 0.14 dB more than state 15
-between 1 MHz and 10 MHz, because its bandwidth is lowest. The main bench at 1 MHz therefore reads
-up to 0.2 dB at tt and 0.25 dB at ff_cold, against 0.08 dB from the steps bench at 10 MHz.
+Figures named "the whole run" below come from ``signoff run signoff/maat_ladder.toml`` and
+``signoff run signoff/crossings.toml`` of 2026-12-24 on commit 3830266, on the schematic, with 20
+fixed-seed dies at each locked corner where a row has samples.
 
-The common-mode driver in the low-power range misses the plan's targets at 10 MHz. Re(Zcm) is
-1.22 Ohm at ss_cold and 1.76 Ohm at ss_hot against 1 Ohm, and abs(Zcm) is 6.1 Ohm at tt and up to
-10.9 Ohm at ss_hot against 5 Ohm (stability bench, whole run on commit 1b0892d). No row of the
-specification judges Zcm, and the step rows are met, but the step budget assumed these targets.
+8 dB trim criterion
+-------------------
 
-Output noise reads 230 to 320 uVrms against the stretch goal of 150 uVrms. A one-off .noise run
-with a summary for each device (fast range, 0 dB, tt, schematic, outside the benches) gave
-262 uVrms. The buffer's fold current sources give 156 uVrms of it, because their gm is close to
-that of the input pair. The transistors of the cm driver give 149 uVrms, because noise on cm
-reaches the output with the buffer's gain. The input pair gives 63 uVrms and all resistors
-together 89 uVrms.
+The first cut took the 8 dB trim code with the least state 8 error. In a 100-die run that left the
+trimmed worst state above the untrimmed one in 46 dies, because the code that zeroes state 8
+pushes states 9 to 15, which carry the 1, 2 and 4 dB bits' own errors, further out. A criterion over
+all 16 states ties wherever the worst state lies below 8, where the code has no effect. The code is
+now the one with the least worst step error over states 8 to 15 at 10 MHz, found at 27 C and
+1.8 V. The search starts at code 4 and walks one code at a time in the direction that lowers the
+score, and steps prints every score it measured (for example, tt sample 6: code 4 0.0709 dB,
+code 3 0.1153, code 5 0.0614, code 6 0.1105, kept 5). The synthesis script picks its nominal code
+the same way, and its test holds a known case where the criterion chooses code 3, not 4.
+
+In the whole run the trimmed worst is no larger than the untrimmed worst in any of the 100 dies;
+at tt the code moved in one die (sample 6, 0.0825 dB to 0.0823 dB) and stayed at 4 in the others.
+
+The search first moved the pins inside a ``foreach`` over vectors, and an ``ac`` analysis inside
+the loop changed the current plot, so the loop read its codes from the new plot. The walk now keeps
+the codes in shell variables.
+
+Flat steps over the band
+------------------------
+
+The first cut's synthesis carried offsets measured at 10 MHz, so the steps were exact there and
+erred by up to 0.19 dB at 100 kHz. Its 720 um series switches also spread the phase at 10 MHz by
+6.6 to 8.1 degrees, because state 0, with both series switches on, carries their gate capacitance
+in the signal path.
+
+- The series switches of the 4 and 8 dB bits are 320 um (nf = 64), 2.65 Ohm at tt from an
+  operating point. 240 um held the phase but left thd_fast 2.6 dB from its limit at ss_hot; 320 um
+  gives -54.8 dBc there.
+- The synthesis fits the ladder to low-frequency values, with each switch's resistance taken from
+  an operating point at tt, and quantises to the unit. Its worst step error is 0.058 dB (state 1).
+- A MIM capacitor across each shunt arm (Cc1 0.35 pF, Cc2 0.60 pF, Cc4 0.52 pF, Cc8 0.98 pF) gives
+  each bit's attenuating state the same loss from 100 kHz to 10 MHz as its through state, which
+  loses gain to the series switches' capacitance. The values were tuned in signoff's simulator mode
+  (``ngbehavior=hsa``), which reads the switch resistances 2.3% lower than the default mode; the
+  difference moves no step by more than 0.003 dB.
+- Gate networks have equal time constants: 1 kOhm on each series gate, and 8, 4, 4 and 2 kOhm on the
+  shunt gates of 30, 60, 60 and 120 um.
+
+In the whole run each state's step errors at 100 kHz, 1 MHz and 10 MHz agree within 0.026 dB at
+tt (worst of 20 dies, target 0.05 dB) and within 0.031 dB at every corner and crossing. The worst
+step error is 0.121 dB at 10 MHz (ss_hot sample 15) and 0.106 dB at 100 kHz (ss_hot sample 16),
+against the design target of 0.2 dB. The phase spread at 10 MHz is 0.59 to 1.31 degrees over the
+locked corners and 1.59 degrees at worst over the crossings (ff_hot_highrc), so the stretch row is
+met.
+
+Glitch after a code change
+--------------------------
+
+The first cut's output dipped by 0.22 V for about 5 ns after a code change. The smaller series
+switches inject less charge. main prints glitch_mv: 146 mV at tt, and from 100 mV (ss_hot) to
+199 mV (ff_cold) over the locked corners in the whole run, each time at the change from state 3
+to state 4, where the 4 dB bit attenuates and the 1 and 2 dB bits leave their attenuating state at
+once. The next largest is the change to state 12 (75 mV at tt). No row of the specification judges it;
+the attenuate-first order of ladder_ctrl, which is not built yet, changes this sequence.
+
+Bandwidth and phase margin at the crossings
+-------------------------------------------
+
+In the first cut bandwidth_fast missed at the three high/high crossings (about 48 MHz) and
+pm_buffer at ss_cold_lowrc, and the buffer's margin at the locked corners rested on a lead
+capacitor across Rf that follows the resistor corner. The buffer was changed as follows.
+
+- The fold current sources are one degenerated device a side for both ranges (next section), which
+  moved a pole of the fold node above the crossover.
+- A smaller input pair (250 um, l = 0.5 um) cuts the capacitance on the inverting input, and
+  shorter output devices (pfet l = 0.42 um, nfet l = 0.15 um) move the output stage's own poles
+  out.
+- The Miller capacitors are uneven, Ccp 17 um and Ccn 11.5 um square, and the lead capacitor is
+  cut to 5.5 um square, so the margin no longer rests on it.
+- At ff_hot_highrc the compensation capacitors at their high corner took bandwidth_fast to
+  55.3 MHz; they were reduced to the present sizes, which gave 60.5 MHz.
+
+In the whole run the least bandwidth_fast is 67.1 MHz over the locked corners (ss_hot) and
+60.5 MHz over the crossings (ff_hot_highrc), and the least buffer margin is 62.1 degrees (fast,
+ss_cold) and 61.0 degrees (fast, ss_cold_lowrc). The fast range draws 1.61 mA at tt, so 1.0 mA of
+the 2.6 mA limit remains unused.
+
+A Miller capacitor ten times too small was planted first on Ccn. The loop kept 55 degrees or more,
+because the n side also has a feed-forward path through the class-AB pair, so that slip is not
+caught by any row and is not a useful fault. The fault planted on Ccp (tests/faults) drops
+pm_buffer_fast to 29 to 42 degrees over the five corners and is caught.
+
+Offset weight of the fold current sources
+-----------------------------------------
+
+In the first cut each range had its own fold current sources, whose weight in the offset moved
+with the range (see "Offset after a range change"), and the trimmed offset reached about 2% of dies
+over 2 mV at ss_cold. The fold current sources are now one device a side (Msl, Msr, l = 0.25 um)
+for both ranges, with a source resistor of 3.2 kOhm of which a switch shorts all but 0.8 kOhm in
+the fast range, so the drop across it (96 mV fast and 88 mV low-power, operating point at tt) and
+with it the weight stay about the same in both ranges. In the whole run the
+worst trimmed offset of 20 dies is 1.01 mV (ff_hot sample 8) against the design target of 1.4 mV,
+and the signed offset's mean plus and minus three sigma lies between -1.05 and 0.90 mV (fast) and
+-1.10 and 1.25 mV (low-power) at every corner. Untrimmed, the worst die reads 5.5 mV (ff_cold).
+
+cm return
+---------
+
+The first cut's cm driver had separate fast-range legs, and in the low-power range Re(Zcm) at
+10 MHz reached 1.76 Ohm and abs(Zcm) 10.9 Ohm (ss_hot), far from the 0.5 Ohm that the synthesis
+assumes. The driver now has one bias for both ranges, so cm has the same impedance in both. Its
+follower is longer (l = 0.25 um) to cut its drain conductance on the fold node, the floating nfet
+of the class-AB pair idles starved so that the top source's conductance stays off the loop node,
+and RC filters on the fold and sink references cut their noise. It draws 0.335 mA at tt.
+
+In the whole run Re(Zcm) at 10 MHz lies between 0.28 and 0.41 Ohm over the locked corners and
+between 0.29 and 0.46 Ohm over the crossings, in both ranges, so it moves by at most 0.22 Ohm from
+the 0.5 Ohm of the synthesis (limit 0.6 Ohm). abs(Zcm) is at most 3.26 Ohm (ss_hot) and 3.26 Ohm
+over the crossings (ss_hot_highrc). The cm wiring is not yet drawn; its 0.1 Ohm share of the
+budget is held by drawn width when att_core is laid out.
+
+Stability bench wiring
+----------------------
+
+The first cut's stability bench copied the top's wiring and could drift from it. The top is now
+one subcircuit, maat_ladder_loops, with the buffer and cm loop points as ports, in
+cells/maat_ladder.spice; the stability bench instantiates it and breaks the loops at those ports,
+and the plain top instantiates the same subcircuit with the points joined.
+
+Convergence
+-----------
+
+Every operating point starts in dynamic gmin stepping: 77 of them in one steps run, and the
+whole circuit's takes about 1100 iterations in the fast range and 800 in the low-power range at
+tt, each ``ac`` analysis repeating it. The following was tried, outside CI, on decks taken from
+the steps bench.
+
+1. More iterations for direct Newton (itl1 400 and 3000, with gmin and source stepping off): no
+   convergence; the iterates wander, and nodes such as the buffer tail and fold reach 60 V after
+   1000 iterations. The problem is not slow convergence.
+2. A dc path or tolerance: rshunt 1e12 and 1e9, gmin 1e-10 and 1e-9, pivrel 0.1 and 1e-2,
+   pivtol, abstol 1e-9, vntol 1e-3, reltol 1e-2. Each still needed gmin stepping, so no node
+   floats, and the simulator mode is not the cause.
+3. Nodesets on every loop node of the buffer and the cm driver: direct in 17 to 20 iterations at
+   tt, 1.8 V, 27 C, but at only 8 of 45 points of process, temperature and supply. Nodesets on
+   ground-referenced nodes only did about as well.
+4. Blocks alone. The cm driver alone needs 606 iterations; with its floating class-AB pair replaced
+   by 50 kOhm it converges directly in 27. The buffer alone in its closed loop needs 725; open, it
+   converges directly in 28. Shorting the cascodes, tying the pair's bulk to the tail, replacing the
+   class-AB pair by 20 kOhm or the output stage by ideal sources left it in gmin stepping (228 to
+   714 iterations). It converges directly only at vdd = 1.0 V. A plain two-stage Miller follower
+   with the same kit models converges directly in 51 iterations.
+
+The cause is the closed high-gain loop through the floating class-AB pairs from an all-zero start,
+not a single device. Removing the class-AB pairs would cost the output swing and the current that
+the rows rest on, so D7 is not mended; it stays as the pending row convergence_d7, and the steps
+search was cut instead (the trim walk measures only the codes it needs), which holds CI within its
+time.
+
+Output noise (stretch)
+----------------------
+
+Output noise reads 181 to 256 uVrms over the locked corners in the whole run (217 uVrms at tt),
+against the stretch goal of 150 uVrms. A one-off .noise run on the first cut, with a summary for
+each device (fast range, 0 dB, tt, outside the benches), gave 262 uVrms, of which the buffer's
+fold current sources gave 156 uVrms and the cm driver's transistors 149 uVrms (noise on cm reaches
+the output with the buffer's gain), the input pair 63 uVrms and all resistors together 89 uVrms.
+The source degeneration of the fold current sources and the RC filters on the cm driver's
+references took the figure at tt from 273 to 217 uVrms; that breakdown was not rerun on the present
+design. The row stays in the pending list as a stretch row.
+
+Crossings
+---------
+
+Each block's bench ran at the five crossings of the first cut's review in the whole run of
+``signoff/crossings.toml`` (nominal die, trims found at 27 C and 1.8 V and held). Every row is met
+there, so all five remain corners of that configuration, which CI runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_lowv
+     - ss_cold_highv
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - ss_hot_highrc
+   * - process, vdd, temp, res/cap
+     - ff 1.62 V 85 C low
+     - ss 1.98 V -40 C high
+     - ss 1.62 V -40 C low
+     - ff 1.98 V 85 C high
+     - ss 1.62 V 85 C high
+   * - bandwidth_fast, MHz (at least 50)
+     - 73.8
+     - 85.2
+     - 110.0
+     - 60.5
+     - 67.1
+   * - bandwidth_lp, MHz (at least 10)
+     - 24.9
+     - 30.2
+     - 38.9
+     - 20.3
+     - 25.2
+   * - pm_buffer_fast, deg (at least 55)
+     - 70.3
+     - 63.3
+     - 61.0
+     - 70.2
+     - 63.9
+   * - pm_buffer_lp, deg (at least 55)
+     - 73.5
+     - 71.5
+     - 67.3
+     - 77.8
+     - 68.9
+   * - pm_cm_fast and pm_cm_lp, deg (at least 55)
+     - 63.9
+     - 73.9
+     - 67.3
+     - 73.0
+     - 72.5
+   * - thd_fast, dBc (at most -50)
+     - -54.2
+     - -67.1
+     - -56.4
+     - -61.6
+     - -57.3
+   * - thd_lp, dBc (at most -50)
+     - -55.9
+     - -69.1
+     - -56.7
+     - -60.1
+     - -58.1
+   * - step error at 10 MHz, dB (at most 0.3)
+     - 0.068
+     - 0.061
+     - 0.062
+     - 0.063
+     - 0.074
+   * - step error at 100 kHz, dB (at most 0.3)
+     - 0.060
+     - 0.068
+     - 0.062
+     - 0.063
+     - 0.067
+   * - phase spread, deg (stretch, at most 2)
+     - 0.53
+     - 1.44
+     - 0.51
+     - 1.59
+     - 1.26
+   * - trimmed offset, mV (at most 2)
+     - 0.44
+     - 0.11
+     - 0.11
+     - 0.65
+     - 0.33
+   * - Re(Zcm) and abs(Zcm) at 10 MHz, Ohm
+     - 0.46, 2.36
+     - 0.29, 1.96
+     - 0.40, 2.15
+     - 0.34, 2.24
+     - 0.42, 3.26
+   * - supply_fast, supply_lp, mA (limits at tt: 2.6, 0.8)
+     - 1.85, 0.82
+     - 1.47, 0.66
+     - 1.33, 0.66
+     - 2.02, 0.87
+     - 1.41, 0.65
+
+The specification states supply current at tt only, and signoff prints supply at the crossings as
+stretch rows. The low-power range draws 0.82 mA at ff_hot_lowv and 0.87 mA at ff_hot_highrc,
+above the 0.8 mA that holds at tt (0.72 mA), because the fast process raises the class-AB quiescent
+current of the buffer and the cm driver.

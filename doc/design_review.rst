@@ -5,8 +5,9 @@ The plan was reviewed before design work by working concrete cases through it by
 kit's model parameters and ideal-resistor arithmetic, with no circuit simulation. A second reading
 of the plan added cases C1 and C2. The first cut in transistors was then read device by device and
 its benches were run at tt, ss_hot and five corners outside the locked set (findings D1 to D10),
-and the revised plan was read once more (E1 to E5). The second table keeps those findings. The table keeps each case that held, the fix that the design
-carries, and the bench or run that covers it. Every bench named here runs in CI at every corner
+and the revised plan was read once more (E1 to E5). The first table keeps each case that held,
+the fix that the design carries, and the bench or run that covers it; the second keeps the
+findings on the first cut. Every bench named here runs in CI at every corner
 unless the last column says otherwise.
 
 .. list-table::
@@ -153,7 +154,7 @@ Review of the first cut
      - loses margin
      - Degenerated fold current sources shared by both ranges, so their weight no longer moves
        with the range.
-     - offset in CI; make mc (200 dies)
+     - offset in CI; make mc (200 dies, outside CI)
    * - D5
      - 5% bandwidth and 4% phase margin on the schematic.
      - loses margin
@@ -167,11 +168,10 @@ Review of the first cut
    * - D7
      - Every operating point starts with dynamic gmin stepping.
      - CI time
-     - Not mended. The buffer and the cm driver each fail direct Newton iteration alone, and a plain
-       two-stage amplifier needs 100 to 150 iterations in the simulator mode that signoff sets for
-       the kit. The steps
-       search was cut instead.
-     - CI time in the README; the design notes record the attempts
+     - Not mended. Direct Newton fails from the closed loops through the floating class-AB pairs
+       of the buffer and the cm driver; more iterations, tolerances, dc paths and nodesets were
+       tried (design notes, Convergence). The steps search was cut instead.
+     - pending row convergence_d7; CI time in the README
    * - D8
      - att_core was a grid of devices joined by labels.
      - unreadable design
@@ -212,4 +212,4 @@ Review of the first cut
      - 20 fixed dies can all pass where 1.6% of dies miss.
      - loses margin
      - Own rows hold each range's signed offset at three sigma about the mean.
-     - offset_fast_spread and offset_lp_spread; make mc
+     - offset_fast_spread and offset_lp_spread; make mc (outside CI)

@@ -42,47 +42,61 @@ designed for it.
 | t82..t80 | input | 8 dB bit trim, 4 = nominal, 0.05 dB a step |
 
 Both trim codes are found at 27 C and 1.8 V for each die and held at every corner. The 8 dB trim
-takes the code with the least 8 dB step error at 10 MHz. The offset trim is a 5-step binary search
-on the mean of out - vocm in both ranges, followed by a comparison of the neighbouring codes by the
-worse range, so one held code serves the fast and the low-power range.
+takes the code with the least worst step error over states 8 to 15 at 10 MHz, walking from code 4
+one code at a time while the score falls. The offset trim is a 5-step binary search on the mean of
+out - vocm in both ranges, followed by a comparison of the neighbouring codes by the worse range, so
+one held code serves the fast and the low-power range.
 
 ## Results
 
 Every figure below comes from the schematic (xschem leaves, estimated wire loads) simulated in
-ngspice through `signoff`, in the run `signoff run signoff/maat_ladder.toml` of 2026-12-23 on
-commit 1b0892d, whose verdict was SIGNOFF OPEN. The attenuator is not drawn yet, so no figure comes from an extracted layout, and
-the Verilog-A model does not exist yet. Rows with mismatch ran 20 fixed-seed samples at each of the
-five corners.
+ngspice through `signoff`, in the runs `signoff run signoff/maat_ladder.toml` (verdict SIGNOFF
+OPEN) and `signoff run signoff/crossings.toml` (verdict SIGNOFF PASS) of 2026-12-24 on commit
+3830266. The attenuator is not drawn yet, so no figure comes from an extracted layout, and the
+Verilog-A model does not exist yet. Rows with mismatch ran 20 fixed-seed dies at each of the five
+locked corners; the crossings ran the nominal die.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.113 dB (worst of 20 samples) | 0.133 dB, ff_cold sample 14 | met on the schematic |
-| bandwidth_fast | at least 50 MHz | 57.5 MHz | 52.7 MHz, ss_cold | met on the schematic |
-| bandwidth_lp | at least 10 MHz | 41.9 MHz | 37.1 MHz, ss_hot | met on the schematic |
-| thd_fast | at most -50 dBc | -67.0 dBc | -59.0 dBc, ss_hot | met on the schematic |
-| thd_lp | at most -50 dBc | -59.8 dBc | -56.8 dBc, ss_hot | met on the schematic |
-| pm_buffer_fast | at least 55 deg | 60.2 deg | 57.2 deg, ff_cold | met on the schematic |
-| pm_buffer_lp | at least 55 deg | 59.0 deg | 57.2 deg, ff_cold | met on the schematic |
-| pm_cm_fast | at least 55 deg | 79.9 deg | 75.6 deg, ss_hot | met on the schematic |
-| pm_cm_lp | at least 55 deg | 77.9 deg | 72.4 deg, ss_hot | met on the schematic |
-| offset (trimmed, worse range) | at most 2 mV | 1.01 mV (worst of 20 samples) | 1.76 mV, ss_cold sample 5 | met on the schematic |
-| supply_fast (1.0 Vpp, 0 dB) | at most 2.6 mA | 1.380 mA | tt only | met on the schematic |
-| supply_lp (1.0 Vpp, 0 dB) | at most 0.8 mA | 0.641 mA | tt only | met on the schematic |
-| main_typical (1 MHz transient) | at most 0.3 dB | 0.199 dB | tt only | met on the schematic |
-| main | at most 0.3 dB | 0.199 dB | 0.245 dB, ff_cold | met on the schematic |
-| model_gain | at most 0.1 dB | | | not built, pending |
-| logic and flow rows | | | | not built, pending |
-| phase_spread (stretch) | at most 2 deg | 6.6 deg | 8.1 deg, ss_hot | missed on the schematic |
-| noise (stretch) | at most 150 uVrms | 273 uVrms | 314 uVrms, ff_hot | missed on the schematic |
+| row | limit | tt | worst locked corner | worst crossing | status |
+|---|---|---|---|---|---|
+| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.096 dB (worst of 20 dies) | 0.121 dB, ss_hot die 15 | 0.074 dB, ss_hot_highrc | met on the schematic |
+| step_error_100k (own row) | at most 0.3 dB | 0.092 dB (worst of 20 dies) | 0.106 dB, ss_hot die 16 | 0.068 dB, ss_cold_highv | met on the schematic |
+| bandwidth_fast | at least 50 MHz | 79.6 MHz | 67.1 MHz, ss_hot | 60.5 MHz, ff_hot_highrc | met on the schematic |
+| bandwidth_lp | at least 10 MHz | 28.7 MHz | 24.7 MHz, ss_hot | 20.3 MHz, ff_hot_highrc | met on the schematic |
+| thd_fast | at most -50 dBc | -62.2 dBc | -54.8 dBc, ss_hot | -54.2 dBc, ff_hot_lowv | met on the schematic |
+| thd_lp | at most -50 dBc | -63.7 dBc | -55.8 dBc, ss_hot | -55.9 dBc, ff_hot_lowv | met on the schematic |
+| pm_buffer_fast | at least 55 deg | 66.0 deg | 62.1 deg, ss_cold | 61.0 deg, ss_cold_lowrc | met on the schematic |
+| pm_buffer_lp | at least 55 deg | 70.8 deg | 69.8 deg, ss_hot | 67.3 deg, ss_cold_lowrc | met on the schematic |
+| pm_cm_fast | at least 55 deg | 70.1 deg | 64.2 deg, ff_hot | 63.9 deg, ff_hot_lowv | met on the schematic |
+| pm_cm_lp | at least 55 deg | 70.1 deg | 64.1 deg, ff_hot | 63.9 deg, ff_hot_lowv | met on the schematic |
+| offset (trimmed, worse range) | at most 2 mV | 0.65 mV (worst of 20 dies) | 1.01 mV, ff_hot die 8 | 0.65 mV, ff_hot_highrc | met on the schematic |
+| offset_fast_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.05 to 0.90 mV over all corners | | met on the schematic |
+| offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.10 to 1.25 mV over all corners | | met on the schematic |
+| supply_fast (1.0 Vpp, 0 dB) | at most 2.6 mA | 1.614 mA | tt only | 2.02 mA, ff_hot_highrc (printed) | met on the schematic |
+| supply_lp (1.0 Vpp, 0 dB) | at most 0.8 mA | 0.717 mA | tt only | 0.87 mA, ff_hot_highrc (printed) | met on the schematic at tt |
+| main_typical (1 MHz transient) | at most 0.3 dB | 0.059 dB | tt only | | met on the schematic |
+| main | at most 0.3 dB | 0.059 dB | 0.117 dB, ss_hot | | met on the schematic |
+| model_gain | at most 0.1 dB | | | | not built, pending |
+| logic and flow rows | | | | | not built, pending |
+| phase_spread (stretch) | at most 2 deg | 0.90 deg | 1.31 deg, ss_cold | 1.59 deg, ff_hot_highrc | met on the schematic |
+| noise (stretch) | at most 150 uVrms | 217 uVrms | 256 uVrms, ff_hot | | missed on the schematic |
 
-The same run also printed these figures, which no row judges. Untrimmed, the worst step error of
-the 20 samples at tt is 0.082 dB and the worst offset 3.8 mV (5.0 mV at ss_cold). The offset DAC
-step reads 0.41 to 0.52 mV over the tt samples. At 10 MHz, Re(Zcm) is 0.45 Ohm (fast) and 0.87 Ohm
-(low-power) at tt, and rises to 0.88 and 1.76 Ohm at ss_hot. The buffer loop crosses over at
-68 MHz (fast) at tt.
+The same runs printed these figures, which no row judges. Untrimmed, the worst step error of the
+20 dies is 0.096 dB at tt and 0.127 dB at ss_hot; the trimmed worst is no larger than the
+untrimmed one in any of the 100 dies. Untrimmed, the worst offset is 5.3 mV at tt and 5.5 mV at
+ff_cold. Each state's step errors at 100 kHz, 1 MHz and 10 MHz agree within 0.026 dB at tt and
+0.031 dB everywhere. At 10 MHz Re(Zcm) lies between 0.28 and 0.46 Ohm and abs(Zcm) is at most
+3.26 Ohm, in both ranges, at every corner and crossing. The buffer loop crosses over at 69 MHz
+(fast) and 20 MHz (low-power) at tt. After a code change the output deviates from its settled
+waveform by at most 146 mV at tt and 199 mV at ff_cold (glitch_mv of main, at the change from
+state 3 to 4). The supply figures at the crossings are printed, not judged: the specification
+states supply current at tt.
+
+`make mc` runs 200 dies of steps at ss_hot and of offset at ff_hot, the worst corners of that
+run, outside CI; its yield and worst dies are in the design notes.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI
-prints.
+prints. Every operating point still starts in dynamic gmin stepping (review finding D7, pending
+row convergence_d7).
 
 ## Sign-off
 
@@ -107,9 +121,12 @@ committed and must equal a fresh run.
 
 | path | contents |
 |---|---|
-| cells/ | xschem leaves (att_core, buffer, cmdrv, bias, osdac) and the SPICE top level |
+| cells/ | xschem leaves (att_core, buffer, cmdrv, bias, osdac) and the SPICE top level with its loop points |
 | benches/ | ngspice decks, one for each group of rows, and the shared harness |
 | synth/ | attenuator synthesis script, its input and its generated output |
-| tests/ | tcltest suites of the synthesis script |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | tcltest suites of the synthesis script and of the att_core netlist comparison; inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configuration (maat_ladder.toml), corners where passives move against transistors (crossings.toml), locked limits and the pending list |
 | doc/ | design review table and design notes |
+
+`make mc` runs 200 dies of steps and offset at their worst corners (outside CI, about three hours on
+8 cores).
