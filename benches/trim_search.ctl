@@ -134,7 +134,7 @@ let final_off = abs(v(tsense) - $temp_corner) + abs(v(vdd) - $vdd_corner)
 if final_off > 1e-3
   echo "Error: the held codes were not applied at the corner's supply and temperature"
 end
-echo "trim_temp_c = $&v(tsense)"
-echo "trim_vdd_v = $&v(vdd)"
+echo "held_temp_c = $&v(tsense)"
+echo "held_vdd_v = $&v(vdd)"
 echo "t8_code = $t8_best"
 echo "tos_code = $tos_best"
