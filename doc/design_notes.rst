@@ -259,6 +259,30 @@ The source degeneration of the fold current sources and the RC filters on the cm
 references took the figure at tt from 273 to 217 uVrms; that breakdown was not rerun on the present
 design. The row stays in the pending list as a stretch row.
 
+Monte Carlo
+-----------
+
+``make mc`` ran on 2026-12-24 on the schematic (commit 209cb89, same circuit as the whole run):
+200 mismatch dies of steps at ss_hot and of offset at ff_hot, the corners with the worst trimmed
+figures of the whole run, each die trimmed at 27 C and 1.8 V with its codes held at the corner.
+
+- steps at ss_hot: 200 of 200 dies meet step_error and step_error_100k (0.3 dB). The worst die is
+  sample 186, with 0.129 dB at 10 MHz and 0.111 dB at 100 kHz. Over the dies the worst step error
+  at 10 MHz has mean 0.096 dB and sigma 0.013 dB (mean plus three sigma 0.136 dB), and at 100 kHz
+  mean 0.082 dB and sigma 0.011 dB. The phase spread is at most 0.78 degrees and each state's
+  errors at the three frequencies agree within 0.033 dB. The 8 dB code moved from 4 in 45 dies.
+  In one die (sample 140) the code found at 27 C (5) reads worse at ss_hot than code 4 would
+  (0.105 dB against 0.069 dB untrimmed); the criterion holds the trimmed figure no worse than the
+  untrimmed one at 27 C and 1.8 V only.
+- offset at ff_hot: 200 of 200 dies meet 2 mV, and none exceeds the 1.4 mV design target. The worst
+  die is sample 154, with 1.21 mV (low-power range), then sample 150 with 1.12 mV. The signed
+  offset's mean plus and minus three sigma lies between -0.85 and 0.74 mV (fast) and -0.46 and
+  1.30 mV (low-power). Untrimmed, the worst die reads 6.7 mV (sample 146).
+
+In the first pass, samples 20 and 21 of steps stopped at signoff's 30-minute limit, because they
+ran at low priority beside a CI run; the same two dies were run again alone (``signoff sim`` with
+21 samples) and their figures (0.089 and 0.100 dB) are in the counts above.
+
 Crossings
 ---------
 

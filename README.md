@@ -91,8 +91,9 @@ waveform by at most 146 mV at tt and 199 mV at ff_cold (glitch_mv of main, at th
 state 3 to 4). The supply figures at the crossings are printed, not judged: the specification
 states supply current at tt.
 
-`make mc` runs 200 dies of steps at ss_hot and of offset at ff_hot, the worst corners of that
-run, outside CI; its yield and worst dies are in the design notes.
+`make mc` ran 200 dies of steps at ss_hot and of offset at ff_hot, the worst corners of that run,
+outside CI, on the schematic: every die meets both rows. The worst dies read 0.129 dB (step error,
+sample 186) and 1.21 mV (offset, sample 154); the design notes give the spread.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI
 prints. Every operating point still starts in dynamic gmin stepping (review finding D7, pending
@@ -116,7 +117,11 @@ make main       # netlists from xschem, then the main bench at the typical corne
 .ci/run         # installs what CI needs, then make test: netlists, synthesis check, unit tests, signoff run
 ```
 
-`make test` is the test command. `make synth` rewrites the attenuator synthesis output, which is
+`make test` is the test command. On a clean clone with an empty HOME, `.ci/run` took 19 min 45 s
+on 8 cores and 151.5 CPU minutes (user 147.1 plus system 4.4) on 2026-12-24 at commit 4caf5c0
+(`/usr/bin/time -v`), with nothing else running; signoff/crossings.toml ended SIGNOFF PASS and
+signoff/maat_ladder.toml SIGNOFF OPEN, with the model, logic and flow rows open. At 151.5 CPU
+minutes a 2-core machine needs about 76 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis output, which is
 committed and must equal a fresh run.
 
 | path | contents |
