@@ -54,7 +54,8 @@ ngspice through `signoff`, in the runs `signoff run signoff/maat_ladder.toml` (v
 OPEN) and `signoff run signoff/crossings.toml` (verdict SIGNOFF PASS) of 2026-12-24 on commit
 3830266. The attenuator is not drawn yet, so no figure comes from an extracted layout, and the
 Verilog-A model does not exist yet. Rows with mismatch ran 20 fixed-seed dies at each of the five
-locked corners; the crossings ran the nominal die.
+locked corners; the crossings ran the nominal die. The clean-clone CI run on commit 4caf5c0 printed
+the same values for every row.
 
 | row | limit | tt | worst locked corner | worst crossing | status |
 |---|---|---|---|---|---|
