@@ -39,7 +39,8 @@ synth-check:
 
 test: netlists synth-check unit signoff
 
-# outside CI: 200 dies of steps and offset at their worst corners, recorded in the design notes
+# outside CI: 200 dies of steps and offset at their worst corners in the whole run on commit
+# 3830266 (steps at ss_hot, offset at ff_hot), recorded in the design notes
 MC_SAMPLES := 200
 MC_STEPS_CORNER := ss_hot
 MC_OFFSET_CORNER := ff_hot

@@ -124,8 +124,8 @@ erred by up to 0.19 dB at 100 kHz. Its 720 um series switches also spread the ph
 in the signal path.
 
 - The series switches of the 4 and 8 dB bits are 320 um (nf = 64), 2.65 Ohm at tt from an
-  operating point. 240 um held the phase but left thd_fast 2.6 dB from its limit at ss_hot; 320 um
-  gives -54.8 dBc there.
+  operating point. An earlier step used 240 um (3.5 Ohm); 320 um was taken for more THD margin at
+  ss_hot, where thd_fast reads -54.8 dBc in the whole run.
 - The synthesis fits the ladder to low-frequency values, with each switch's resistance taken from
   an operating point at tt, and quantises to the unit. Its worst step error is 0.058 dB (state 1).
 - A MIM capacitor across each shunt arm (Cc1 0.35 pF, Cc2 0.60 pF, Cc4 0.52 pF, Cc8 0.98 pF) gives
