@@ -118,11 +118,12 @@ make main       # netlists from xschem, then the main bench at the typical corne
 .ci/run         # installs what CI needs, then make test: netlists, synthesis check, unit tests, signoff run
 ```
 
-`make test` is the test command. On a clean clone with an empty HOME, `.ci/run` took 19 min 45 s
-on 8 cores and 151.5 CPU minutes (user 147.1 plus system 4.4) on 2026-12-24 at commit 4caf5c0
-(`/usr/bin/time -v`), with nothing else running; signoff/crossings.toml ended SIGNOFF PASS and
-signoff/maat_ladder.toml SIGNOFF OPEN, with the model, logic and flow rows open. At 151.5 CPU
-minutes a 2-core machine needs about 76 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis output, which is
+`make test` is the test command. On a clean clone with an empty HOME and nothing else running,
+`.ci/run` took 19 min 45 s and 151.5 CPU minutes (user plus system, `/usr/bin/time -v`) on 8 cores
+at commit 4caf5c0, and 21 min 50 s and 167.8 CPU minutes at commit db60824, both on 2026-12-24;
+signoff/crossings.toml ended SIGNOFF PASS and signoff/maat_ladder.toml SIGNOFF OPEN, with the
+model, logic and flow rows open. At 168 CPU minutes a 2-core machine needs about 84 minutes,
+within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis output, which is
 committed and must equal a fresh run.
 
 | path | contents |
