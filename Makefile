@@ -3,9 +3,9 @@ LEAVES := att_core buffer cmdrv bias osdac
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/maat_ladder.toml
 
-.PHONY: all netlists synth synth-check test unit signoff main mc mc-steps mc-offset clean
+.PHONY: all netlists layout synth synth-check test unit signoff main mc mc-steps mc-offset clean
 
-all: netlists synth
+all: netlists layout synth
 
 netlists: $(NETLISTS)
 
@@ -14,6 +14,13 @@ build/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+layout: build/layout/att_core.gds
+
+build/layout/att_core.gds: layout/att_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/att_core.tcl > build/layout/att_core.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for att_core"; tail -20 build/layout/att_core.log; exit 1; }
 
 synth: synth/att_synth.out
 
@@ -28,7 +35,7 @@ main: netlists
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # the synthesis output is committed, so it must equal a fresh run
@@ -37,7 +44,7 @@ synth-check:
 	tclsh synth/att_synth.tcl -input synth/att_synth.in > build/att_synth.out
 	diff synth/att_synth.out build/att_synth.out
 
-test: netlists synth-check unit signoff
+test: netlists layout synth-check unit signoff
 
 # outside CI: 200 dies of steps and offset at their worst corners in the whole run on commit
 # 3830266 (steps at ss_hot, offset at ff_hot), recorded in the design notes

@@ -234,82 +234,69 @@ N 2920 960 2960 960 {}
 N 3000 960 3060 960 {}
 N 0 840 3500 840 {}
 N 0 1100 3500 1100 {}
-C {sky130_fd_pr/res_high_po.sym} 100 0 3 1 {name=Rs[2:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 0 3 1 {name=Rs[2:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 300 0 3 1 {name=Rb1a[27:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 0 3 1 {name=Rb1a[27:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 700 0 3 1 {name=Rb1b[27:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 0 3 1 {name=Rb1b[27:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1140 0 3 1 {name=Rb4a1[17:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1140 0 3 1 {name=Rb4a1[17:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1340 0 3 1 {name=Rb4a2[17:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1340 0 3 1 {name=Rb4a2[17:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1540 0 3 1 {name=Rb4b1[17:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1540 0 3 1 {name=Rb4b1[17:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1760 0 3 1 {name=Rb4b2[17:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1760 0 3 1 {name=Rb4b2[17:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1980 0 3 1 {name=Rb8a1[5:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1980 0 3 1 {name=Rb8a1[5:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2180 0 3 1 {name=Rb8a2[24:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2180 0 3 1 {name=Rb8a2[24:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2540 0 3 1 {name=Rb8b1[5:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2540 0 3 1 {name=Rb8b1[5:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3060 0 3 1 {name=Rb8b2[24:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3060 0 3 1 {name=Rb8b2[24:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3420 0 3 1 {name=Rb2a1[49:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3420 0 3 1 {name=Rb2a1[49:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3670 0 3 1 {name=Rb2b1[49:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3670 0 3 1 {name=Rb2b1[49:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -240 3 1 {name=M4se
@@ -327,10 +314,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 1460 -330 0 0 {name=Rg4se[2:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1460 -330 0 0 {name=Rg4se[2:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -240 3 1 {name=M8se
@@ -348,28 +334,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2600 -330 0 0 {name=Rg8se[2:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2600 -330 0 0 {name=Rg8se[2:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=Rb1s1[2:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 250 0 0 {name=Rb1s1[2:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=Rb1s2[9:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 350 0 0 {name=Rb1s2[9:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=Rb1s3[13:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 450 0 0 {name=Rb1s3[13:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 670 0 0 {name=M1sh
@@ -387,22 +369,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 360 660 0 0 {name=Rg1sh[4:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 360 660 0 0 {name=Rg1sh[4:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1440 250 0 0 {name=Rb4s1[2:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1440 250 0 0 {name=Rb4s1[2:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1440 350 0 0 {name=Rb4s2[3:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1440 350 0 0 {name=Rb4s2[3:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 670 0 0 {name=M4sh
@@ -420,28 +399,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 1200 660 0 0 {name=Rg4sh[2:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 660 0 0 {name=Rg4sh[2:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2280 250 0 0 {name=Rb8s1[4:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2280 250 0 0 {name=Rb8s1[4:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2280 350 0 0 {name=Rb8s2[5:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2280 350 0 0 {name=Rb8s2[5:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2280 450 0 0 {name=Rb8s3[10:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2280 450 0 0 {name=Rb8s3[10:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 670 0 0 {name=M8sh
@@ -459,10 +434,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2040 660 0 0 {name=Rg8sh
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2040 660 0 0 {name=Rg8sh
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 230 0 0 {name=Mt0
@@ -480,10 +454,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2520 360 0 0 {name=Rt01[39:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2520 360 0 0 {name=Rt01[39:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2740 230 0 0 {name=Mt1
@@ -501,16 +474,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2760 360 0 0 {name=Rt11[19:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2760 360 0 0 {name=Rt11[19:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2760 460 0 0 {name=Rt12[2:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 2760 460 0 0 {name=Rt12[2:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 230 0 0 {name=Mt2
@@ -528,34 +499,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 3000 360 0 0 {name=Rt21[9:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3000 360 0 0 {name=Rt21[9:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3000 460 0 0 {name=Rt22[3:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3000 460 0 0 {name=Rt22[3:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3000 560 0 0 {name=Rt23[4:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3000 560 0 0 {name=Rt23[4:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3520 250 0 0 {name=Rb2s1
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3520 250 0 0 {name=Rb2s1
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3520 350 0 0 {name=Rb2s2[19:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3520 350 0 0 {name=Rb2s2[19:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 670 0 0 {name=M2sh
@@ -573,16 +539,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 3280 660 0 0 {name=Rg2sh[2:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3280 660 0 0 {name=Rg2sh[2:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 3820 250 0 0 {name=Rt[2:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 3820 250 0 0 {name=Rt[2:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 360 900 0 0 {name=P1b
@@ -970,10 +934,9 @@ C {lab_pin.sym} 1440 280 0 0 {name=l56 sig_type=std_logic lab=b4s_0}
 C {lab_pin.sym} 1440 380 0 0 {name=l57 sig_type=std_logic lab=b4s_1}
 C {lab_pin.sym} 1440 480 0 0 {name=l200 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1420 450 0 0 {name=l201 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 450 0 0 {name=Rb4s3[4:1]
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 1440 450 0 0 {name=Rb4s3[4:1]
 L=7.48
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1470 670 0 1 {name=l58 sig_type=std_logic lab=vss}

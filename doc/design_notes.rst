@@ -388,3 +388,57 @@ The specification states supply current at tt only, and signoff prints supply at
 stretch rows. The low-power range draws 0.82 mA at ff_hot_lowv and 0.87 mA at ff_hot_highrc,
 above the 0.8 mA that holds at tt (0.72 mA), because the fast process raises the class-AB quiescent
 current of the buffer and the cm driver.
+
+Resistor model for layout
+-------------------------
+
+Magic extracts the drawn 1.41 um unit as sky130_fd_pr__res_high_po_1p41 with its length alone, so
+LVS cannot pair it with the generic sky130_fd_pr__res_high_po of the first schematics. Every unit
+of att_core now uses the res_high_po_1p41 symbol and model with l = 7.48 um, the same drawn unit.
+An operating point at tt and 27 C with 0.41 V on one end and 10 mV across gives 1993 Ohm for the
+1p41 model and 1959 Ohm for the generic one. Every resistor of the ladder, Rs and Rt are built
+from the same unit, so the ratios stand and the synthesis was not rerun; its input still holds the
+generic unit's value. With the new model ``signoff sim`` of steps gave 0.096 dB at tt (worst of
+20 dies) and 0.121 dB at ss_hot (sample 15), against 0.096 dB and 0.121 dB with the generic model
+in the whole run on commit 3830266. The buffer, cm driver and DAC keep the generic model.
+
+Layout of att_core (partly drawn)
+---------------------------------
+
+``make layout`` runs layout/att_core.tcl in Magic and writes build/layout/att_core.gds. The
+script draws the resistor array only. The switches, gate resistors, inverters and MIM capacitors
+are not drawn yet, so the cell has no vdd, a0 to a3 or t80 to t82 port, LVS and extraction of the
+whole cell fail, and every bench of signoff/maat_ladder.toml still simulates the schematic. The
+pending rows att_core_layout, att_core:lvs, att_core:pex and att_core:spec:step_error say so.
+
+The array is one generator call of 42 by 13 units (1.89 um by 12.16 um pitch) inside the kit's
+guard ring. Its outer ring of units are dummies, each shorted by a metal1 strap and tied to the
+guard ring. The 40 by 11 inner units hold the 430 units of the ladder, trims, Rs and Rt. Each bit
+has two rows (bit 2 has three) placed in mirror about the middle row, in the order 2, 1, 4, 8,
+trim, 2, trim, 8, 4, 1, 2 from the bottom, and within a row the units of every arm are spread in
+proportion to their count, so the centroid of each arm lies near the centre of the array. Rs sits
+in the bit 1 rows and Rt in the middle bit 2 row. The trim chains are laid as serpentines in the
+two trim rows, their inner nodes joined pad to pad.
+
+The resistor network of every row is a tree, so each net of a row can be put on the upper or on the
+lower pads alone. Nets of the upper pads run on metal2 tracks (1 um wide, 1.4 um pitch) in the
+upper half of the row and nets of the lower pads in the lower half, and each pad reaches its track
+by a metal1 strap over its own unit. Tracks end on metal3 buses (1 um wide) beside the array:
+internal nodes and ``in`` on the left, the nodes that go to switches and capacitors, ``term`` and
+``cm`` on the right.
+
+A metal2 track of 1 um width over the 80 um row has about 10 Ohm end to end (0.125 Ohm per
+square). Fed from one end by units spread along it, it adds roughly a third of that to its arm.
+An Ohm in a series arm moves a step by about 0.004 dB against the 1 kOhm of the ports, and in the 1
+and 2 dB bits the series arms are present in both states, so the error cancels there. The cm
+wiring below 0.1 Ohm belongs to the shunt switches, which are not drawn yet.
+
+Checks run on the array, on the commit that adds it:
+
+- ``signoff run signoff/att_core.toml``: drc passed (KLayout and Magic, zero errors); lvs and pex
+  failed for the missing ports; the step_error row on att_core alone could not be simulated.
+- A one-off netgen comparison of Magic's extraction of the array, with ports ``in``, ``term``,
+  ``cm`` and ``vss`` added by hand, against the schematic's 430 ladder, trim, Rs and Rt units
+  (gate resistors left out): after netgen's series and parallel reduction both sides held the same
+  10 resistor groups on the same nets, and the layout held one more, the dummies shorted to vss.
+  signoff's own lvs drops shorted dummies, but it has not been run on a whole cell yet.

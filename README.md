@@ -52,8 +52,11 @@ one held code serves the fast and the low-power range.
 Every figure below comes from the schematic (xschem leaves, estimated wire loads) simulated in
 ngspice through `signoff`, in the runs `signoff run signoff/maat_ladder.toml` (verdict SIGNOFF
 OPEN) and `signoff run signoff/crossings.toml` (verdict SIGNOFF PASS) of 2026-12-24 on commit
-3830266. The attenuator is not drawn yet, so no figure comes from an extracted layout, and the
-Verilog-A model does not exist yet. Rows with mismatch ran 20 fixed-seed dies at each of the five
+3830266. Only the resistor array of the attenuator is drawn yet (see "Layout" below), so no
+figure comes from an extracted layout, and the Verilog-A model does not exist yet. Those runs used
+the kit's generic res_high_po model for the attenuator's units; att_core now uses the
+res_high_po_1p41 model of the same drawn unit, which Magic extracts, and the design notes give the
+figures that moved. Rows with mismatch ran 20 fixed-seed dies at each of the five
 locked corners; the crossings ran the nominal die. The clean-clone CI run on commit 4caf5c0 printed
 the same values for every row.
 
@@ -100,6 +103,16 @@ Rows that are not met, and parts that are not built, are listed in `signoff/pend
 prints. Every operating point still starts in dynamic gmin stepping (review finding D7, pending
 row convergence_d7).
 
+## Layout
+
+`make layout` runs layout/att_core.tcl in Magic and writes build/layout/att_core.gds, which is not
+committed. It draws the attenuator's resistor array: 430 units of 2 kOhm in 11 rows of 40 with a
+ring of dummies, the rows of each bit placed in mirror about the middle row, metal2 tracks over the
+rows and metal3 buses beside them. The switches, gate resistors, inverters and MIM capacitors are
+not drawn yet. signoff/att_core.toml judges the drawn cell: its drc passes, and its lvs, pex and
+its one row on att_core alone (step error between 1 kOhm ports at 10 MHz) stay open in
+`signoff/pending` until the cell is complete.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip image, and its
@@ -115,7 +128,7 @@ The tools come with the chip image (ngspice, xschem, signoff, tclsh and the sky1
 
 ```
 make main       # netlists from xschem, then the main bench at the typical corner
-.ci/run         # installs what CI needs, then make test: netlists, synthesis check, unit tests, signoff run
+.ci/run         # installs what CI needs, then make test: netlists, layout, synthesis check, unit tests, signoff run
 ```
 
 `make test` is the test command. On a clean clone with an empty HOME and nothing else running,
@@ -130,9 +143,10 @@ committed and must equal a fresh run.
 |---|---|
 | cells/ | xschem leaves (att_core, buffer, cmdrv, bias, osdac) and the SPICE top level with its loop points |
 | benches/ | ngspice decks, one for each group of rows, and the shared harness |
+| layout/ | Magic script that draws att_core from the kit's device generators |
 | synth/ | attenuator synthesis script, its input and its generated output |
 | tests/ | tcltest suites of the synthesis script and of the att_core netlist comparison; inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration (maat_ladder.toml), corners where passives move against transistors (crossings.toml), locked limits and the pending list |
+| signoff/ | sign-off configurations (maat_ladder.toml, att_core.toml for the drawn attenuator), corners where passives move against transistors (crossings.toml), locked limits and the pending list |
 | doc/ | design review table and design notes |
 
 `make mc` runs 200 dies of steps and offset at their worst corners (outside CI, about three hours on
