@@ -3,7 +3,7 @@ LEAVES := att_core buffer cmdrv bias osdac
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/maat_ladder.toml
 
-.PHONY: all netlists layout synth synth-check test unit signoff main mc mc-steps mc-offset clean
+.PHONY: all netlists layout layout-png synth synth-check test unit signoff main mc mc-steps mc-offset clean
 
 all: netlists layout synth
 
@@ -21,6 +21,10 @@ build/layout/att_core.gds: layout/att_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/att_core.tcl > build/layout/att_core.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for att_core"; tail -20 build/layout/att_core.log; exit 1; }
+
+# committed plot of the drawn cell; KLayout's python module renders it
+layout-png: build/layout/att_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/att_core.gds doc/att_core_layout.png
 
 synth: synth/att_synth.out
 

@@ -247,6 +247,13 @@ the rows rest on, so D7 is not mended; it stays as the pending row convergence_d
 search was cut instead (the trim walk measures only the codes it needs), which holds CI within its
 time.
 
+att_core alone shows a second case. Its own bench (att_core_steps, ideal sources on every port)
+solves directly at tt, ss_cold, ss_hot and ff_hot, but every one of its 16 operating points at
+ff_cold starts in gmin stepping, as does tt at -40 C. Ideal drivers on the gates, more iterations,
+KLU, nodesets and an offset between ``in`` and ``cm`` left it so; it went away only with both
+320 um lvt series switches removed. The cause is not yet found, and the row's figures at ff_cold
+are complete.
+
 Output noise (stretch)
 ----------------------
 

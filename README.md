@@ -111,7 +111,8 @@ ring of dummies, the rows of each bit placed in mirror about the middle row, met
 rows and metal3 buses beside them. The switches, gate resistors, inverters and MIM capacitors are
 not drawn yet. signoff/att_core.toml judges the drawn cell: its drc passes, and its lvs, pex and
 its one row on att_core alone (step error between 1 kOhm ports at 10 MHz) stay open in
-`signoff/pending` until the cell is complete.
+`signoff/pending` until the cell is complete. doc/att_core_layout.png shows the drawn cell
+(`make layout-png` renders it from the GDS with KLayout's python module, `$PYTHON_EXE`).
 
 ## Sign-off
 
