@@ -247,8 +247,8 @@ the rows rest on, so D7 is not mended; it stays as the pending row convergence_d
 search was cut instead (the trim walk measures only the codes it needs), which holds CI within its
 time.
 
-att_core alone shows a second case. Its own bench (att_core_steps, ideal sources on every port)
-solves directly at tt, ss_cold, ss_hot and ff_hot, but every one of its 16 operating points at
+att_core alone shows a second case. Its own bench (att_core_steps on the schematic, ideal
+sources on every port, one-off ``signoff sim`` runs) solves directly at tt, ss_cold, ss_hot and ff_hot, but every one of its 16 operating points at
 ff_cold starts in gmin stepping, as does tt at -40 C. Ideal drivers on the gates, more iterations,
 KLU, nodesets and an offset between ``in`` and ``cm`` left it so; it went away only with both
 320 um lvt series switches removed. The cause is not yet found, and the row's figures at ff_cold
@@ -402,12 +402,13 @@ Resistor model for layout
 Magic extracts the drawn 1.41 um unit as sky130_fd_pr__res_high_po_1p41 with its length alone, so
 LVS cannot pair it with the generic sky130_fd_pr__res_high_po of the first schematics. Every unit
 of att_core now uses the res_high_po_1p41 symbol and model with l = 7.48 um, the same drawn unit.
-An operating point at tt and 27 C with 0.41 V on one end and 10 mV across gives 1993 Ohm for the
-1p41 model and 1959 Ohm for the generic one. Every resistor of the ladder, Rs and Rt are built
-from the same unit, so the ratios stand and the synthesis was not rerun; its input still holds the
-generic unit's value. With the new model ``signoff sim`` of steps gave 0.096 dB at tt (worst of
-20 dies) and 0.121 dB at ss_hot (sample 15), against 0.096 dB and 0.121 dB with the generic model
-in the whole run on commit 3830266. The buffer, cm driver and DAC keep the generic model.
+A one-off operating point at tt and 27 C with 0.41 V on one end and 10 mV across gives 1993 Ohm
+for the 1p41 model and 1959 Ohm for the generic one. Every resistor of the ladder, Rs and Rt are
+built from the same unit, so the ratios stand and the synthesis was not rerun; its input still
+holds the generic unit's value. On the schematic, the clean-clone CI run on commit fc161cf gave
+0.121 dB of step error at ss_hot (sample 15) and printed the same value as the whole run on
+commit 3830266 for every row of signoff/maat_ladder.toml. The buffer, cm driver and DAC keep the
+generic model.
 
 Layout of att_core (partly drawn)
 ---------------------------------
@@ -440,10 +441,12 @@ An Ohm in a series arm moves a step by about 0.004 dB against the 1 kOhm of the 
 and 2 dB bits the series arms are present in both states, so the error cancels there. The cm
 wiring below 0.1 Ohm belongs to the shunt switches, which are not drawn yet.
 
-Checks run on the array, on the commit that adds it:
+Checks run on the array:
 
-- ``signoff run signoff/att_core.toml``: drc passed (KLayout and Magic, zero errors); lvs and pex
-  failed for the missing ports; the step_error row on att_core alone could not be simulated.
+- ``signoff run signoff/att_core.toml`` in the clean-clone CI run on commit fc161cf: drc passed
+  (KLayout and Magic, zero errors); lvs and pex failed for the missing ports; the step_error row on
+  att_core alone could not be simulated. On the schematic, ``signoff sim`` of its bench gives
+  0.109 dB at tt and 0.118 dB at ss_hot, the worst of the five corners.
 - A one-off netgen comparison of Magic's extraction of the array, with ports ``in``, ``term``,
   ``cm`` and ``vss`` added by hand, against the schematic's 430 ladder, trim, Rs and Rt units
   (gate resistors left out): after netgen's series and parallel reduction both sides held the same

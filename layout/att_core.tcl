@@ -1,7 +1,7 @@
 # att_core layout from the kit's device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/att_core.tcl
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out build/layout
 file mkdir $out
 drc off
 snap internal
@@ -137,7 +137,6 @@ set trim_a [concat [chain [lrange $t0 0 20] 1] \
     [chain [nodes n82 t2_ 0 8 ""] 1] [parallel 3 t2_9 t2_8] [parallel 4 t2_9 x8]]
 set trim_b [concat [chain [lrange $t0 20 end] 1] \
     [chain [nodes n81 t1_ 0 18 ""] 0] [parallel 2 t1_18 x8]]
-while {[llength $trim_a] < $columns} { lappend trim_a {vss vss} }
 
 set row_units [list \
     [bit_row bit2a [dict get $upper_nets bit2]] \
@@ -160,18 +159,11 @@ for {set j 0} {$j < $rows + 2} {incr j} {
         if {$j == 0 || $j == $rows + 1 || $i == 0 || $i == $columns + 1} {
             lappend line {vss vss}
         } else {
-            lappend line [lindex $row_units [expr {$j - 1}] [expr {$i - 1}]]
+            set unit [lindex $row_units [expr {$j - 1}] [expr {$i - 1}]]
+            lappend line [expr {$unit eq "" ? {vss vss} : $unit}]
         }
     }
     lappend grid $line
-}
-
-# pad rows short of units with dummies
-for {set j 0} {$j < $rows + 2} {incr j} {
-    set line [lindex $grid $j]
-    for {set i 0} {$i < $columns + 2} {incr i} {
-        if {[lindex $line $i] eq ""} { lset grid $j $i {vss vss} }
-    }
 }
 
 proc local_net {net} { expr {[regexp {^t[0-2]_[0-9]+$} $net] && $net ne "t0_19"} }
