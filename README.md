@@ -55,9 +55,9 @@ OPEN) and `signoff run signoff/crossings.toml` (verdict SIGNOFF PASS) of 2026-12
 3830266. Only the resistor array of the attenuator is drawn yet (see "Layout" below), so no
 figure comes from an extracted layout, and the Verilog-A model does not exist yet. Those runs used
 the kit's generic res_high_po model for the attenuator's units; att_core now uses the
-res_high_po_1p41 model of the same drawn unit, which Magic extracts. The clean-clone CI run on
-commit fc161cf, with those units, printed the same value as the table for every row. Rows with mismatch ran 20 fixed-seed dies at each of the five
-locked corners; the crossings ran the nominal die. The clean-clone CI run on commit 4caf5c0 printed
+res_high_po_1p41 model of the same drawn unit, which Magic extracts. The clean-clone CI runs on
+commits fc161cf and 9067dc6, with those units, printed the same value as the table for every row.
+Rows with mismatch ran 20 fixed-seed dies at each of the five locked corners; the crossings ran the nominal die. The clean-clone CI run on commit 4caf5c0 printed
 the same values for every row.
 
 | row | limit | tt | worst locked corner | worst crossing | status |
@@ -134,13 +134,14 @@ make main       # netlists from xschem, then the main bench at the typical corne
 
 `make test` is the test command. On a clean clone with an empty HOME and nothing else running,
 `.ci/run` took 19 min 45 s and 151.5 CPU minutes (user plus system, `/usr/bin/time -v`) on 8 cores
-at commit 4caf5c0, 21 min 50 s and 167.8 CPU minutes at commit db60824, and 19 min 25 s and
-147.8 CPU minutes at commit fc161cf (the drawn array and signoff/att_core.toml; only README text
-follows), all on 2026-12-24. In the last run signoff/crossings.toml ended SIGNOFF PASS,
-signoff/att_core.toml SIGNOFF OPEN (drc passed; lvs, pex and its row open) and
-signoff/maat_ladder.toml SIGNOFF OPEN, with the model, logic and flow rows open. At 168 CPU
-minutes a 2-core machine needs about 84 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis output, which is
-committed and must equal a fresh run.
+at commit 4caf5c0, 21 min 50 s and 167.8 CPU minutes at commit db60824, 19 min 25 s and 147.8
+CPU minutes at commit fc161cf (the drawn array and signoff/att_core.toml), and 20 min 8 s and
+153.2 CPU minutes at commit 9067dc6 (only README text follows), all on 2026-12-24. In the last run
+signoff/crossings.toml ended SIGNOFF PASS, signoff/att_core.toml SIGNOFF OPEN (drc passed, with
+lvs, pex and its row open) and signoff/maat_ladder.toml SIGNOFF OPEN, with the model, logic and
+flow rows open. At 168 CPU minutes a 2-core machine needs about 84 minutes, within CI's
+120-minute limit. `make synth` rewrites the attenuator synthesis output, which is committed and
+must equal a fresh run.
 
 | path | contents |
 |---|---|
