@@ -19,6 +19,8 @@ proc via {type x y} {
     set size [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $type]
     set layers [dict get {mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $type]
     set h [expr {$size / 2.0}]
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     foreach layer $layers { rect $layer [expr {$x - $h - 0.06}] [expr {$y - $h - 0.06}] [expr {$x + $h + 0.06}] [expr {$y + $h + 0.06}] }
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
@@ -49,8 +51,8 @@ set pitch_x 1.89
 set pitch_y 12.16
 set array [place sky130_fd_pr__res_high_po_1p41 xr 0 0 [list l 7.48 nx [expr {$columns + 2}] m [expr {$rows + 2}]]]
 lassign $array ax1 ay1 ax2 ay2
-set cx [expr {floor(($ax1 + $ax2) * 100) / 200.0}]
-set cy [expr {floor(($ay1 + $ay2) * 100) / 200.0}]
+set cx [expr {floor(round(($ax1 + $ax2) * 200) / 2.0) / 200.0}]
+set cy [expr {floor(round(($ay1 + $ay2) * 200) / 2.0) / 200.0}]
 
 proc column_x {i} { expr {$::cx + ($i - ($::columns + 1) / 2.0) * $::pitch_x} }
 proc row_y {j} { expr {$::cy + ($j - ($::rows + 2) / 2.0) * $::pitch_y} }
@@ -271,13 +273,309 @@ foreach i [list 0 [expr {$columns + 1}]] side {-1 1} {
         rect metal1 $x [expr {$y - 0.2}] $ring [expr {$y + 0.2}]
     }
 }
-foreach net $right_buses { draw_bus $net }
+# switches, gate resistors, drivers and capacitors in one row below the array, joined
+# through a channel of metal4 tracks by metal3 stubs that rise from every pin
+set pins {}
+set device_gap 2.0
+set channel_height 36.0
+set device_height 24.0
+set channel_top [expr {$ay1 - 2.0}]
+set device_y [expr {$channel_top - $channel_height - $device_height}]
+
+proc pin {net x y} { lappend ::pins [list $net $x $y] }
+
+# magic keeps no via2 on a via1, so the two stand 0.5 um apart
+proc up_from_metal1 {net x y} {
+    via via1 $x $y
+    via via2 $x [expr {$y + 0.5}]
+    rect metal2 [expr {$x - 0.19}] $y [expr {$x + 0.19}] [expr {$y + 0.5}]
+    pin $net $x [expr {$y + 0.5}]
+}
+
+proc centre {box} {
+    lassign $box x1 y1 x2 y2
+    list [expr {floor(round(($x1 + $x2) * 200) / 2.0) / 200.0}] [expr {floor(round(($y1 + $y2) * 200) / 2.0) / 200.0}]
+}
+
+# the next free x, jumping the right buses where they come down into the channel
+proc next_x {width} {
+    set x $::cursor
+    if {$x < $::bus_right + 2.0 && $x + $width > $::bus_left - 2.0} { set x [expr {$::bus_right + 2.0}] }
+    return $x
+}
+
+# a multi-finger mos with its gate, source, drain and body brought to stub columns
+proc mos {generator name w nf gate source drain body} {
+    set x [next_x [expr {$nf * 0.48 + 3.5}]]
+    set box [place $generator $name $x $::device_y [list w $w l 0.15 nf $nf]]
+    lassign $box x1 y1 x2 y2
+    lassign [centre $box] cx cy
+    set half [expr {$nf * 0.24}]
+
+    # gate bars over the poly pads, joined by a strap outside the ring
+    set top [expr {$cy + $w / 2.0 + 0.16}]
+    set bottom [expr {$cy - $w / 2.0 - 0.16}]
+    set left [expr {$cx - $half - 1.2}]
+    rect metal1 $left $top [expr {$cx + $half - 0.1}] [expr {$top + 0.23}]
+    rect metal1 $left $bottom [expr {$cx + $half - 0.1}] [expr {$bottom - 0.23}]
+    rect metal1 $left [expr {$bottom - 0.23}] [expr {$left + 0.4}] [expr {$top + 0.23}]
+    set gx [expr {$left + 0.2}]
+    up_from_metal1 $gate $gx $cy
+
+    # sources on a lower metal2 bar, drains on an upper one
+    set offset [expr {max($w / 4.0, 0.3)}]
+    set sy [expr {$cy - $offset}]
+    set dy [expr {$cy + $offset}]
+    for {set s 0} {$s <= $nf} {incr s} {
+        set sx [expr {$cx + ($s - $nf / 2.0) * 0.48}]
+        if {$s % 2 == 0} { via via1 $sx $sy } else { via via1 $sx $dy }
+    }
+
+    # stub columns every 0.9 um, sources and drains taking turns
+    set sources {}
+    set drains {}
+    for {set k 1} {$k <= 2 || $gx + 0.9 * $k <= $cx + $half} {incr k} {
+        if {$k % 2} { lappend sources [expr {$gx + 0.9 * $k}] } else { lappend drains [expr {$gx + 0.9 * $k}] }
+    }
+    set bx [expr {$gx + 0.9 * $k}]
+    set bar [expr {max(0.19, min($offset - 0.08, 1.5))}]
+    foreach net [list $source $drain] y [list $sy $dy] columns [list $sources $drains] {
+        set from [expr {min($cx - $half, [lindex $columns 0]) - 0.25}]
+        set to [expr {max($cx + $half, [lindex $columns end]) + 0.25}]
+        rect metal2 $from [expr {$y - $bar}] $to [expr {$y + $bar}]
+        foreach column $columns {
+            via via2 $column $y
+            pin $net $column $y
+        }
+    }
+
+    # body from the top of the guard ring
+    set ring [expr {$y2 - 0.265}]
+    set tie [expr {$x2 - 0.48}]
+    via mcon $tie $ring
+    rect metal1 $tie [expr {$ring - 0.145}] $bx [expr {$ring + 0.145}]
+    up_from_metal1 $body $bx $ring
+
+    set ::cursor [expr {max($x2, $bx + 0.2) + $::device_gap}]
+    dict set ::placed $name [list $x1 $y1 [expr {max($x2, $bx + 0.2)}] $y2]
+}
+
+# gate resistor units in a row, {upper lower} nets each; nets named *_<digit> are inner nodes
+proc resistors {name units} {
+    set count [llength $units]
+    set x [next_x [expr {$count * 1.89 + 4.0}]]
+    set box [place sky130_fd_pr__res_high_po_1p41 $name [expr {$x + 1.2}] $::device_y [list l 7.48 nx $count m 1]]
+    lassign $box x1 y1 x2 y2
+    lassign [centre $box] cx cy
+    set base [expr {$cy - $::pitch_y / 2.0}]
+    set pad_y [list [expr {$base + 10.8175}] [expr {$base + 1.3425}]]
+    set pinned {}
+    for {set i 0} {$i < $count} {incr i} {
+        set ux [expr {$cx + ($i - ($count - 1) / 2.0) * $::pitch_x}]
+        foreach net [lindex $units $i] y $pad_y side {-1 1} pad [list {9.765 11.87} {0.29 2.395}] {
+            if {$i + 1 < $count && [lindex $units [expr {$i + 1}] [expr {$side < 0 ? 0 : 1}]] eq $net} {
+                rect metal1 [expr {$ux + $::pad_half}] [expr {$base + [lindex $pad 0]}] [expr {$ux + $::pitch_x - $::pad_half}] [expr {$base + [lindex $pad 1]}]
+            }
+            if {![regexp {_[0-9]+$} $net] && $net ni $pinned} {
+                set px [expr {$ux + $side * 0.45}]
+                set py [expr {$y - $side * 1.36}]
+                rect metal1 [expr {$px - 0.19}] $y [expr {$px + 0.19}] $py
+                up_from_metal1 $net $px $py
+                lappend pinned $net
+            }
+        }
+    }
+
+    # guard ring to vss on the left
+    set first [expr {$cx - ($count - 1) / 2.0 * $::pitch_x}]
+    set ring [expr {$first - $::pad_half - 0.615}]
+    set tie [expr {$first - 1.72}]
+    set y [expr {$base + 1.34}]
+    via mcon $ring $y
+    rect metal1 $tie [expr {$y - 0.2}] $ring [expr {$y + 0.2}]
+    up_from_metal1 vss $tie $y
+
+    set ::cursor [expr {$x2 + $::device_gap}]
+    dict set ::placed $name [list [expr {min($x1, $tie - 0.2)}] $y1 $x2 $y2]
+}
+
+# a mim capacitor, top plate out on metal4 above the bottom plate and down to metal3
+proc mim {name size top bottom} {
+    set x [next_x [expr {$size + 2.0}]]
+    set box [place sky130_fd_pr__cap_mim_m3_1 $name $x $::device_y [list w $size l $size]]
+    lassign $box x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set tx [expr {$cx - $size / 4.0}]
+    set bx [expr {$cx + $size / 4.0}]
+    rect metal4 [expr {$tx - 0.5}] [expr {$y2 - 1.0}] [expr {$tx + 0.5}] [expr {$y2 + 2.0}]
+    via via3 $tx [expr {$y2 + 1.6}]
+    pin $top $tx [expr {$y2 + 1.6}]
+    rect metal3 [expr {$bx - 0.25}] [expr {$y2 - 0.5}] [expr {$bx + 0.25}] $y2
+    pin $bottom $bx [expr {$y2 - 0.25}]
+    set ::cursor [expr {$x2 + $::device_gap}]
+    dict set ::placed $name [list $x1 $y1 $x2 [expr {$y2 + 2.0}]]
+}
+
+set bus_left [expr {[bus_x [lindex $right_buses 0]] - $bus_width / 2.0}]
+set bus_right [expr {[bus_x [lindex $right_buses end]] + $bus_width / 2.0}]
+set cursor [expr {[column_x 0] + 2.5}]
+set placed {}
+
+# trim switches and their drivers
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set lvt sky130_fd_pr__nfet_01v8_lvt
+foreach k {0 1 2} {
+    mos $pfet Pt$k 2 1 t8$k gt$k vdd vdd
+    mos $nfet Nt$k 1 1 t8$k gt$k vss vss
+}
+foreach k {0 1 2} { mos $lvt Mt$k 2 1 gt$k n8$k m8 vss }
+
+# bit 8 series switch and its driver
+mos $pfet P8b 4 4 a3 vdd d8b vdd
+mos $nfet N8b 4 2 a3 vss d8b vss
+mos $pfet P8 4 1 d8b vdd d8 vdd
+mos $nfet N8 2 1 d8b vss d8 vss
+resistors Rg8se {{g8se d8b} {g8se d8b}}
+mos $lvt M8se 5 64 g8se p3 p2 vss
+
+# bit 4 series switch and its driver
+mos $lvt M4se 5 64 g4se p2 p1 vss
+resistors Rg4se {{g4se d4b} {g4se d4b}}
+mos $pfet P4b 4 4 a2 vdd d4b vdd
+mos $nfet N4b 4 2 a2 vss d4b vss
+mos $pfet P4 4 1 d4b vdd d4 vdd
+mos $nfet N4 2 1 d4b vss d4 vss
+
+# shunt switches side by side under the cm strap
+resistors Rg8sh {{d8 g8sh}}
+resistors Rg4sh {{d4 g4sh_0} {g4sh g4sh_0}}
+set shunts_from $cursor
+mos $lvt M8sh 5 24 g8sh cm x8 vss
+mos $lvt M4sh 5 12 g4sh cm x4 vss
+mos $lvt M2sh 5 12 g2sh cm x2 vss
+mos $lvt M1sh 5 6 g1sh cm x1 vss
+set shunts_to [expr {$cursor - $device_gap}]
+resistors Rg2sh {{d2 g2sh_0} {g2sh g2sh_0}}
+resistors Rg1sh {{d1 g1sh_0} {g1sh_1 g1sh_0} {g1sh_1 g1sh_2} {g1sh g1sh_2}}
+
+# bit 2 and bit 1 drivers
+mos $pfet P2b 2 1 a1 vdd d2b vdd
+mos $nfet N2b 1 1 a1 vss d2b vss
+mos $pfet P2 4 1 d2b vdd d2 vdd
+mos $nfet N2 2 1 d2b vss d2 vss
+mos $pfet P1b 2 1 a0 vdd d1b vdd
+mos $nfet N1b 1 1 a0 vss d1b vss
+mos $pfet P1 4 1 d1b vdd d1 vdd
+mos $nfet N1 2 1 d1b vss d1 vss
+
+# coupling capacitors, top plate on the m node, with the wider spacing that mim
+# plates keep from unrelated metal3
+set cursor [expr {$cursor + 1.5}]
+set device_gap 3.5
+mim Cc8 22 m8 x8
+mim Cc4 16 m4 x4
+mim Cc2 17.1 m2 x2
+mim Cc1 13 m1 x1
+
+# vss of the array from a dummy strap of its bottom row
+set vss_column [column_x 0]
+via via1 $vss_column [expr {[row_y 0] + 6.0}]
+via via2 $vss_column [expr {[row_y 0] + 6.0}]
+pin vss $vss_column [expr {[row_y 0] + 6.0}]
+
+# array buses into the channel
+foreach net $right_buses {
+    if {[lsearch -index 0 $pins $net] >= 0} { pin $net [bus_x $net] $channel_top }
+}
+
+# no two stub columns closer than a stub and its spacing
+set stub_columns [lsort -real -index 1 $pins]
+for {set k 1} {$k < [llength $stub_columns]} {incr k} {
+    lassign [lindex $stub_columns [expr {$k - 1}]] net_a xa
+    lassign [lindex $stub_columns $k] net_b xb
+    set least 0.85
+    foreach net [list $net_a $net_b] x [list $xa $xb] {
+        if {$net in $right_buses && $x == [bus_x $net]} { set least 1.1 }
+    }
+    if {$xb - $xa < $least && !($net_a eq $net_b && $xb == $xa)} { error "stub columns of $net_a and $net_b at $xa and $xb" }
+}
+
+# tracks by left edge, cm apart as a strap under all of them
+set spans {}
+foreach item $pins {
+    lassign $item net x
+    if {$net eq "cm"} continue
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] lo hi
+        dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+set track_pitch4 1.4
+set track_width4 0.8
+set track_ends {}
+set track_of {}
+foreach net [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]] {
+    lassign [dict get $spans [lindex $net 0]] lo hi
+    set t 0
+    while {$t < [llength $track_ends] && [lindex $track_ends $t] > $lo - 1.5} { incr t }
+    if {$t == [llength $track_ends]} { lappend track_ends $hi } else { lset track_ends $t $hi }
+    dict set track_of [lindex $net 0] [expr {$channel_top - 0.4 - $t * $track_pitch4}]
+}
+set strap_width 10.0
+set strap_top [expr {$channel_top - [llength $track_ends] * $track_pitch4 - 0.2}]
+set strap_bottom [expr {$strap_top - $strap_width}]
+set cm_y [expr {$strap_top - 0.6}]
+dict set track_of cm $cm_y
+
+# every device and its stubs below the channel
+set lowest $strap_bottom
+dict for {name box} $placed {
+    if {[lindex $box 3] > $lowest - 1.0} { error "$name reaches the channel: raise channel_height" }
+}
+dict for {name box} $placed { puts "placed $name $box" }
+puts "channel: [llength $track_ends] tracks, [format %.1f [expr {$strap_bottom - [tcl::mathfunc::max {*}[lmap {n b} $placed {lindex $b 3}]]}]] um spare"
+
+# tracks
+dict for {net span} $spans {
+    lassign $span lo hi
+    set y [dict get $track_of $net]
+    rect metal4 [expr {$lo - 0.5}] [expr {$y - $track_width4 / 2.0}] [expr {$hi + 0.5}] [expr {$y + $track_width4 / 2.0}]
+}
+set cm_columns [lmap item $pins {if {[lindex $item 0] eq "cm"} {lindex $item 1} else continue}]
+rect metal4 [expr {[tcl::mathfunc::min {*}$cm_columns] - 0.5}] [expr {$cm_y - 1.0}] [expr {[tcl::mathfunc::max {*}$cm_columns] + 0.5}] $strap_top
+rect metal4 [expr {$shunts_from - 1.0}] $strap_bottom $shunts_to $strap_top
+
+# stubs, with vias all along those under the cm strap
+foreach item $pins {
+    lassign $item net x y
+    if {[lsearch $right_buses $net] >= 0 && $x == [bus_x $net]} continue
+    set ty [dict get $track_of $net]
+    rect metal3 [expr {$x - 0.25}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.25}] [expr {max($y, $ty) + 0.2}]
+    via via3 $x $ty
+    if {$net eq "cm"} {
+        for {set vy [expr {$ty - 0.8}]} {$vy > $strap_bottom + 0.4 && $vy > $y + 0.5} {set vy [expr {$vy - 0.8}]} { via via3 $x $vy }
+    }
+}
+foreach net $right_buses {
+    if {[dict exists $track_of $net] && [lsearch -index 0 $pins $net] >= 0} {
+        draw_bus $net [dict get $track_of $net]
+        via via3 [bus_x $net] [dict get $track_of $net]
+    } else {
+        draw_bus $net
+    }
+}
 
 # ports
 label_port in metal3 [bus_x in] [lindex [dict get $bus_span in] 0]
 label_port term metal3 [bus_x term] [lindex [dict get $bus_span term] 0]
-label_port cm metal3 [bus_x cm] [lindex [dict get $bus_span cm] 0]
+label_port cm metal4 [expr {($shunts_from + $shunts_to) / 2.0}] [expr {($strap_top + $strap_bottom) / 2.0}]
 label_port vss metal1 [column_x 0] [row_y 0]
+foreach net {vdd a0 a1 a2 a3 t80 t81 t82} {
+    label_port $net metal4 [expr {[lindex [dict get $spans $net] 0] - 0.2}] [dict get $track_of $net]
+}
 
 select top cell
 cd $out
