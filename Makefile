@@ -19,7 +19,9 @@ layout: build/layout/att_core.gds
 
 build/layout/att_core.gds: layout/att_core.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/att_core.tcl > build/layout/att_core.log 2>&1 < /dev/null
+	@! grep -q "^Error" build/layout/att_core.log || { grep "^Error" build/layout/att_core.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout for att_core"; tail -20 build/layout/att_core.log; exit 1; }
 
 # committed plot of the drawn cell; KLayout's python module renders it

@@ -9,9 +9,9 @@ T {r1 74.10 ohm each side} 260 -70 0 0 0.2 0.2 {}
 T {r1 235.4 ohm each side} 1100 -70 0 0 0.2 0.2 {}
 T {r1 483.5 ohm each side} 1940 -70 0 0 0.2 0.2 {}
 T {r1 40.83 ohm each side} 3380 -70 0 0 0.2 0.2 {}
-T {2.65 ohm at tt, sized by thd against capacitance} 1520 -200 0 0 0.2 0.2 {}
+T {2.65 ohm at tt, sized by thd against capacitance, 16 fingers of 20 um} 1520 -200 0 0 0.2 0.2 {}
 T {1k, rg x cg of every bit as in the 320 um switch} 1580 -330 0 0 0.2 0.2 {}
-T {2.65 ohm at tt, sized by thd against capacitance} 2660 -200 0 0 0.2 0.2 {}
+T {2.65 ohm at tt, sized by thd against capacitance, 16 fingers of 20 um} 2660 -200 0 0 0.2 0.2 {}
 T {1k, rg x cg of every bit as in the 320 um switch} 2720 -330 0 0 0.2 0.2 {}
 T {r2 4377 ohm} 380 400 0 0 0.2 0.2 {}
 T {28.3 ohm at tt, 0.65% of arm} 660 710 0 0 0.2 0.2 {}
@@ -302,12 +302,12 @@ mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -240 3 1 {name=M4se
 L=0.15
 W=320
-nf=64
+nf=16
 mult=1
 ad=46.4
-pd=338.56
-as=47.85
-ps=349.14
+pd=324.64
+as=52.2
+ps=365.22
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -322,12 +322,12 @@ mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -240 3 1 {name=M8se
 L=0.15
 W=320
-nf=64
+nf=16
 mult=1
 ad=46.4
-pd=338.56
-as=47.85
-ps=349.14
+pd=324.64
+as=52.2
+ps=365.22
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -357,12 +357,12 @@ mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 670 0 0 {name=M1sh
 L=0.15
 W=30
-nf=6
+nf=3
 mult=1
-ad=4.35
-pd=31.74
+ad=5.8
+pd=41.16
 as=5.8
-ps=42.32
+ps=41.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -387,12 +387,12 @@ mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 670 0 0 {name=M4sh
 L=0.15
 W=60
-nf=12
+nf=6
 mult=1
 ad=8.7
-pd=63.48
-as=10.15
-ps=74.06
+pd=61.74
+as=11.6
+ps=82.32
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -422,12 +422,12 @@ mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 670 0 0 {name=M8sh
 L=0.15
 W=120
-nf=24
+nf=12
 mult=1
 ad=17.4
-pd=127
-as=18.85
-ps=137.5
+pd=123.48
+as=20.3
+ps=144.06
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -527,12 +527,12 @@ mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 670 0 0 {name=M2sh
 L=0.15
 W=60
-nf=12
+nf=6
 mult=1
 ad=8.7
-pd=63.48
-as=10.15
-ps=74.06
+pd=61.74
+as=11.6
+ps=82.32
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0

@@ -14,9 +14,8 @@ Xcm vdd vss vocm cm follower fold lp ibcm cmdrv
 Xdac vdd vss cm fb tos0 tos1 tos2 tos3 tos4 ibdac osdac
 Xbias vdd vss ibias ibbuf ibcm ibdac bias
 
-* estimated wiring, until the blocks are drawn
-Cwterm term vss 20f
+* estimated wiring of the blocks still simulated as schematics; term and cm are carried by
+* the extracted attenuator
 Cwfb fb vss 15f
-Cwcm cm vss 40f
 Cwout out vss 30f
 .ends

@@ -278,7 +278,7 @@ foreach i [list 0 [expr {$columns + 1}]] side {-1 1} {
 set pins {}
 set device_gap 2.0
 set channel_height 36.0
-set device_height 24.0
+set device_height 25.0
 set channel_top [expr {$ay1 - 2.0}]
 set device_y [expr {$channel_top - $channel_height - $device_height}]
 
@@ -297,6 +297,14 @@ proc centre {box} {
     list [expr {floor(round(($x1 + $x2) * 200) / 2.0) / 200.0}] [expr {floor(round(($y1 + $y2) * 200) / 2.0) / 200.0}]
 }
 
+# the generators reuse a cell whose parameters hash alike, so check what was placed
+proc check_mos {name box w nf} {
+    lassign $box x1 y1 x2 y2
+    if {abs($y2 - $y1 - $w - 2.15) > 0.1 || abs($x2 - $x1 - $nf * 0.48 - 1.65) > 0.1} {
+        error "$name was placed as another size, [format %.2f [expr {$x2 - $x1}]] by [format %.2f [expr {$y2 - $y1}]] um"
+    }
+}
+
 # the next free x, jumping the right buses where they come down into the channel
 proc next_x {width} {
     set x $::cursor
@@ -308,6 +316,7 @@ proc next_x {width} {
 proc mos {generator name w nf gate source drain body} {
     set x [next_x [expr {$nf * 0.48 + 3.5}]]
     set box [place $generator $name $x $::device_y [list w $w l 0.15 nf $nf]]
+    check_mos $name $box $w $nf
     lassign $box x1 y1 x2 y2
     lassign [centre $box] cx cy
     set half [expr {$nf * 0.24}]
@@ -326,9 +335,14 @@ proc mos {generator name w nf gate source drain body} {
     set offset [expr {max($w / 4.0, 0.3)}]
     set sy [expr {$cy - $offset}]
     set dy [expr {$cy + $offset}]
+    set bar [expr {max(0.19, min($offset - 0.08, 1.5))}]
+    set rows [expr {$bar > 1.0 ? 3 : 1}]
     for {set s 0} {$s <= $nf} {incr s} {
         set sx [expr {$cx + ($s - $nf / 2.0) * 0.48}]
-        if {$s % 2 == 0} { via via1 $sx $sy } else { via via1 $sx $dy }
+        for {set r 0} {$r < $rows} {incr r} {
+            set shift [expr {($r - ($rows - 1) / 2.0) * 0.9}]
+            if {$s % 2 == 0} { via via1 $sx [expr {$sy + $shift}] } else { via via1 $sx [expr {$dy + $shift}] }
+        }
     }
 
     # stub columns every 0.9 um, sources and drains taking turns
@@ -338,7 +352,6 @@ proc mos {generator name w nf gate source drain body} {
         if {$k % 2} { lappend sources [expr {$gx + 0.9 * $k}] } else { lappend drains [expr {$gx + 0.9 * $k}] }
     }
     set bx [expr {$gx + 0.9 * $k}]
-    set bar [expr {max(0.19, min($offset - 0.08, 1.5))}]
     foreach net [list $source $drain] y [list $sy $dy] columns [list $sources $drains] {
         set from [expr {min($cx - $half, [lindex $columns 0]) - 0.25}]
         set to [expr {max($cx + $half, [lindex $columns end]) + 0.25}]
@@ -355,6 +368,60 @@ proc mos {generator name w nf gate source drain body} {
     via mcon $tie $ring
     rect metal1 $tie [expr {$ring - 0.145}] $bx [expr {$ring + 0.145}]
     up_from_metal1 $body $bx $ring
+
+    set ::cursor [expr {max($x2, $bx + 0.2) + $::device_gap}]
+    dict set ::placed $name [list $x1 $y1 [expr {max($x2, $bx + 0.2)}] $y2]
+}
+
+# a shunt switch under the cm strap: cm on the upper bar and up through a metal3 sheet as wide
+# as the device, the arm's node out on the lower bar to a column at the right
+proc shunt {name w nf gate drain} {
+    set x [next_x [expr {$nf * 0.48 + 4.4}]]
+    set y [expr {$::device_y + $::device_height - $w - 2.6}]
+    set box [place sky130_fd_pr__nfet_01v8_lvt $name $x $y [list w $w l 0.15 nf $nf]]
+    check_mos $name $box $w $nf
+    lassign $box x1 y1 x2 y2
+    lassign [centre $box] cx cy
+    set half [expr {$nf * 0.24}]
+
+    set top [expr {$cy + $w / 2.0 + 0.16}]
+    set bottom [expr {$cy - $w / 2.0 - 0.16}]
+    set left [expr {$cx - $half - 1.2}]
+    rect metal1 $left $top [expr {$cx + $half - 0.1}] [expr {$top + 0.23}]
+    rect metal1 $left $bottom [expr {$cx + $half - 0.1}] [expr {$bottom - 0.23}]
+    rect metal1 $left [expr {$bottom - 0.23}] [expr {$left + 0.4}] [expr {$top + 0.23}]
+    set gx [expr {$left + 0.2}]
+    up_from_metal1 $gate $gx $cy
+
+    set offset [expr {$w / 4.0}]
+    set sy [expr {$cy + $offset}]
+    set dy [expr {$cy - $offset}]
+    set bar [expr {min($offset - 0.08, 1.5)}]
+    for {set s 0} {$s <= $nf} {incr s} {
+        set sx [expr {$cx + ($s - $nf / 2.0) * 0.48}]
+        foreach shift {-0.9 0 0.9} {
+            if {$s % 2 == 0} { via via1 $sx [expr {$sy + $shift}] } else { via via1 $sx [expr {$dy + $shift}] }
+        }
+    }
+
+    set dx [expr {$cx + $half + 0.9}]
+    set sheet_left [expr {$gx + 0.7}]
+    set sheet_right [expr {$dx - 0.7}]
+    rect metal2 $sheet_left [expr {$sy - $bar}] $sheet_right [expr {$sy + $bar}]
+    rect metal2 $sheet_left [expr {$dy - $bar}] [expr {$dx + 0.25}] [expr {$dy + $bar}]
+    via via2 $dx $dy
+    pin $drain $dx $dy
+    for {set vx [expr {$sheet_left + 0.35}]} {$vx <= $sheet_right - 0.35} {set vx [expr {$vx + 0.7}]} {
+        for {set vy [expr {$sy - $bar + 0.3}]} {$vy <= $sy + $bar - 0.3} {set vy [expr {$vy + 0.7}]} { via via2 $vx $vy }
+    }
+    lappend ::sheets [list $sheet_left $sheet_right [expr {$sy - $bar}]]
+
+    set bx [expr {$dx + 0.9}]
+    set ring [expr {$y2 - 0.265}]
+    set tie [expr {$x2 - 0.48}]
+    via mcon $tie $ring
+    rect metal1 $tie [expr {$ring - 0.145}] $bx [expr {$ring + 0.145}]
+    up_from_metal1 vss $bx $ring
 
     set ::cursor [expr {max($x2, $bx + 0.2) + $::device_gap}]
     dict set ::placed $name [list $x1 $y1 [expr {max($x2, $bx + 0.2)}] $y2]
@@ -420,6 +487,7 @@ set bus_left [expr {[bus_x [lindex $right_buses 0]] - $bus_width / 2.0}]
 set bus_right [expr {[bus_x [lindex $right_buses end]] + $bus_width / 2.0}]
 set cursor [expr {[column_x 0] + 2.5}]
 set placed {}
+set sheets {}
 
 # trim switches and their drivers
 set nfet sky130_fd_pr__nfet_01v8
@@ -437,10 +505,10 @@ mos $nfet N8b 4 2 a3 vss d8b vss
 mos $pfet P8 4 1 d8b vdd d8 vdd
 mos $nfet N8 2 1 d8b vss d8 vss
 resistors Rg8se {{g8se d8b} {g8se d8b}}
-mos $lvt M8se 5 64 g8se p3 p2 vss
+mos $lvt M8se 20 16 g8se p3 p2 vss
 
 # bit 4 series switch and its driver
-mos $lvt M4se 5 64 g4se p2 p1 vss
+mos $lvt M4se 20 16 g4se p2 p1 vss
 resistors Rg4se {{g4se d4b} {g4se d4b}}
 mos $pfet P4b 4 4 a2 vdd d4b vdd
 mos $nfet N4b 4 2 a2 vss d4b vss
@@ -451,10 +519,11 @@ mos $nfet N4 2 1 d4b vss d4 vss
 resistors Rg8sh {{d8 g8sh}}
 resistors Rg4sh {{d4 g4sh_0} {g4sh g4sh_0}}
 set shunts_from $cursor
-mos $lvt M8sh 5 24 g8sh cm x8 vss
-mos $lvt M4sh 5 12 g4sh cm x4 vss
-mos $lvt M2sh 5 12 g2sh cm x2 vss
-mos $lvt M1sh 5 6 g1sh cm x1 vss
+# written 10.0 because 10 hashes like the series switches and the generator would reuse their cell
+shunt M8sh 10.0 12 g8sh x8
+shunt M4sh 10 6 g4sh x4
+shunt M2sh 10 6 g2sh x2
+shunt M1sh 10 3 g1sh x1
 set shunts_to [expr {$cursor - $device_gap}]
 resistors Rg2sh {{d2 g2sh_0} {g2sh g2sh_0}}
 resistors Rg1sh {{d1 g1sh_0} {g1sh_1 g1sh_0} {g1sh_1 g1sh_2} {g1sh g1sh_2}}
@@ -486,7 +555,7 @@ pin vss $vss_column [expr {[row_y 0] + 6.0}]
 
 # array buses into the channel
 foreach net $right_buses {
-    if {[lsearch -index 0 $pins $net] >= 0} { pin $net [bus_x $net] $channel_top }
+    if {[lsearch -index 0 $pins $net] >= 0 || $net eq "cm"} { pin $net [bus_x $net] $channel_top }
 }
 
 # no two stub columns closer than a stub and its spacing
@@ -531,12 +600,11 @@ set cm_y [expr {$strap_top - 0.6}]
 dict set track_of cm $cm_y
 
 # every device and its stubs below the channel
-set lowest $strap_bottom
-dict for {name box} $placed {
-    if {[lindex $box 3] > $lowest - 1.0} { error "$name reaches the channel: raise channel_height" }
-}
 dict for {name box} $placed { puts "placed $name $box" }
 puts "channel: [llength $track_ends] tracks, [format %.1f [expr {$strap_bottom - [tcl::mathfunc::max {*}[lmap {n b} $placed {lindex $b 3}]]}]] um spare"
+dict for {name box} $placed {
+    if {[lindex $box 3] > $strap_bottom - 1.0} { error "$name reaches the channel: raise channel_height" }
+}
 
 # tracks
 dict for {net span} $spans {
@@ -545,19 +613,26 @@ dict for {net span} $spans {
     rect metal4 [expr {$lo - 0.5}] [expr {$y - $track_width4 / 2.0}] [expr {$hi + 0.5}] [expr {$y + $track_width4 / 2.0}]
 }
 set cm_columns [lmap item $pins {if {[lindex $item 0] eq "cm"} {lindex $item 1} else continue}]
+foreach sheet $sheets { lappend cm_columns {*}[lrange $sheet 0 1] }
 rect metal4 [expr {[tcl::mathfunc::min {*}$cm_columns] - 0.5}] [expr {$cm_y - 1.0}] [expr {[tcl::mathfunc::max {*}$cm_columns] + 0.5}] $strap_top
 rect metal4 [expr {$shunts_from - 1.0}] $strap_bottom $shunts_to $strap_top
+foreach sheet $sheets {
+    lassign $sheet left right low
+    rect metal3 $left $low $right [expr {$strap_top - 0.2}]
+    for {set vx [expr {$left + 0.4}]} {$vx <= $right - 0.4} {set vx [expr {$vx + 0.8}]} {
+        for {set vy [expr {$strap_bottom + 0.4}]} {$vy <= $strap_top - 0.4} {set vy [expr {$vy + 0.8}]} { via via3 $vx $vy }
+    }
+    puts "cm sheet: x [format %.2f $left] to [format %.2f $right], y [format %.2f $low] to the strap"
+}
+puts "cm strap: x [format %.2f [expr {$shunts_from - 1.0}]] to [format %.2f $shunts_to], y [format %.2f $strap_bottom] to [format %.2f $strap_top]"
 
-# stubs, with vias all along those under the cm strap
+# stubs
 foreach item $pins {
     lassign $item net x y
     if {[lsearch $right_buses $net] >= 0 && $x == [bus_x $net]} continue
     set ty [dict get $track_of $net]
     rect metal3 [expr {$x - 0.25}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.25}] [expr {max($y, $ty) + 0.2}]
     via via3 $x $ty
-    if {$net eq "cm"} {
-        for {set vy [expr {$ty - 0.8}]} {$vy > $strap_bottom + 0.4 && $vy > $y + 0.5} {set vy [expr {$vy - 0.8}]} { via via3 $x $vy }
-    }
 }
 foreach net $right_buses {
     if {[dict exists $track_of $net] && [lsearch -index 0 $pins $net] >= 0} {
