@@ -3,9 +3,9 @@ LEAVES := att_core buffer cmdrv bias osdac
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/maat_ladder.toml
 
-.PHONY: all netlists layout layout-png synth synth-check test unit signoff main mc mc-steps mc-offset clean
+.PHONY: all netlists layout extract layout-png synth synth-check test unit signoff main mc mc-steps mc-offset clean
 
-all: netlists layout synth
+all: netlists layout extract synth
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,15 @@ build/layout/att_core.gds: layout/att_core.tcl
 	@! grep -q "^Error" build/layout/att_core.log || { grep "^Error" build/layout/att_core.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout for att_core"; tail -20 build/layout/att_core.log; exit 1; }
 
+# flat extraction of att_core with the shorted dummies left out, which the benches simulate
+extract: build/layout/att_core.sim.spice
+
+build/layout/att_core.sim.spice: build/layout/att_core.gds layout/extract.tcl layout/sim_netlist.tcl
+	@rm -f $@ build/layout/att_core_flat.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/extract.tcl > extract.log 2>&1 < /dev/null
+	@test -s build/layout/att_core_flat.spice || { echo "magic extracted no netlist for att_core"; tail -20 build/layout/extract.log; exit 1; }
+	tclsh layout/sim_netlist.tcl build/layout/att_core_flat.spice $@
+
 # committed plot of the drawn cell; KLayout's python module renders it
 layout-png: build/layout/att_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/att_core.gds doc/att_core_layout.png
@@ -36,12 +45,12 @@ synth/att_synth.out: synth/att_synth.tcl synth/att_synth.in
 unit: build/att_core.spice
 	tclsh tests/all.tcl
 
-main: netlists
+main: netlists extract
 	signoff sim $(CONFIG) main --corner tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout
+signoff: netlists layout extract
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # the synthesis output is committed, so it must equal a fresh run
@@ -50,7 +59,7 @@ synth-check:
 	tclsh synth/att_synth.tcl -input synth/att_synth.in > build/att_synth.out
 	diff synth/att_synth.out build/att_synth.out
 
-test: netlists layout synth-check unit signoff
+test: netlists layout extract synth-check unit signoff
 
 # outside CI: 200 dies of steps and offset at their worst corners in the whole run on commit
 # 3830266 (steps at ss_hot, offset at ff_hot), recorded in the design notes
@@ -61,10 +70,10 @@ MC_JOBS := 8
 
 mc: mc-steps mc-offset
 
-mc-steps: netlists
+mc-steps: netlists extract
 	signoff sim $(CONFIG) steps --corner $(MC_STEPS_CORNER) --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/signoff/mc_steps
 
-mc-offset: netlists
+mc-offset: netlists extract
 	signoff sim $(CONFIG) offset --corner $(MC_OFFSET_CORNER) --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/signoff/mc_offset
 
 clean:

@@ -16,6 +16,8 @@ Ra3 a3s a3 1k
 
 .control
 set num_threads=1
+set trim_gain = 1
+set trim_offset = 1
 .include trim_search.ctl
 
 * power-up from the supply ramp with the held codes, then the count

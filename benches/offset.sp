@@ -6,6 +6,8 @@ Vsig sig 0 dc 0 ac 1
 
 .control
 set num_threads=1
+set trim_gain = 0
+set trim_offset = 1
 .include trim_search.ctl
 
 * nominal gain 1 + Rf/Rg of the buffer, Rf and Rg in 9 : 7 units

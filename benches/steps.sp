@@ -1,4 +1,4 @@
-* step accuracy of maat-ladder at 10 MHz and 100 kHz, trims found at 27 C and 1.8 V and held
+* step accuracy of maat-ladder at 10 MHz and 100 kHz, 8 dB trim found at 27 C and 1.8 V and held, offset trim at its middle code
 .include prestage.spice
 .include harness.spice
 .include state_pins.spice
@@ -6,6 +6,8 @@ Vsig sig 0 dc 0 ac 1
 
 .control
 set num_threads=1
+set trim_gain = 1
+set trim_offset = 0
 .include trim_search.ctl
 
 * 16 states, both ranges, codes held

@@ -206,8 +206,8 @@ and RC filters on the fold and sink references cut their noise. It draws 0.335 m
 In the whole run Re(Zcm) at 10 MHz lies between 0.28 and 0.41 Ohm over the locked corners and
 between 0.29 and 0.46 Ohm over the crossings, in both ranges, so it moves by at most 0.22 Ohm from
 the 0.5 Ohm of the synthesis (limit 0.6 Ohm). abs(Zcm) is at most 3.26 Ohm (ss_hot) and 3.26 Ohm
-over the crossings (ss_hot_highrc). The cm wiring is not yet drawn; its 0.1 Ohm share of the
-budget is held by drawn width when att_core is laid out.
+over the crossings (ss_hot_highrc). The drawn cm wiring that all arms share is at most 0.056 Ohm
+(Layout of att_core, cm wiring), within its 0.1 Ohm share of the budget.
 
 Stability bench wiring
 ----------------------
@@ -410,14 +410,17 @@ holds the generic unit's value. On the schematic, the clean-clone CI run on comm
 commit 3830266 for every row of signoff/maat_ladder.toml. The buffer, cm driver and DAC keep the
 generic model.
 
-Layout of att_core (partly drawn)
----------------------------------
+Layout of att_core
+------------------
 
-``make layout`` runs layout/att_core.tcl in Magic and writes build/layout/att_core.gds. The
-script draws the resistor array only. The switches, gate resistors, inverters and MIM capacitors
-are not drawn yet, so the cell has no vdd, a0 to a3 or t80 to t82 port, LVS and extraction of the
-whole cell fail, and every bench of signoff/maat_ladder.toml still simulates the schematic. The
-pending rows att_core_layout, att_core:lvs, att_core:pex and att_core:spec:step_error say so.
+``make layout`` runs layout/att_core.tcl in Magic and writes build/layout/att_core.gds. Every
+device comes from the kit's generators. signoff/att_core.toml checks the cell (drc with KLayout
+and Magic, lvs with netgen, extraction) and simulates its own bench on the extracted netlist, and
+signoff/maat_ladder.toml and signoff/crossings.toml simulate every bench with that extraction in
+place of the schematic.
+
+Resistor array
+~~~~~~~~~~~~~~
 
 The array is one generator call of 42 by 13 units (1.89 um by 12.16 um pitch) inside the kit's
 guard ring. Its outer ring of units are dummies, each shorted by a metal1 strap and tied to the
@@ -431,24 +434,92 @@ two trim rows, their inner nodes joined pad to pad.
 The resistor network of every row is a tree, so each net of a row can be put on the upper or on the
 lower pads alone. Nets of the upper pads run on metal2 tracks (1 um wide, 1.4 um pitch) in the
 upper half of the row and nets of the lower pads in the lower half, and each pad reaches its track
-by a metal1 strap over its own unit. Tracks end on metal3 buses (1 um wide) beside the array:
-internal nodes and ``in`` on the left, the nodes that go to switches and capacitors, ``term`` and
-``cm`` on the right.
+by a metal1 strap over its own unit with two via1. Tracks end on metal3 buses (1 um wide, cm
+4 um) beside the array through four via2: internal nodes and ``in`` on the left, the nodes that go
+to switches and capacitors, ``term`` and ``cm`` on the right.
 
 A metal2 track of 1 um width over the 80 um row has about 10 Ohm end to end (0.125 Ohm per
 square). Fed from one end by units spread along it, it adds roughly a third of that to its arm.
 An Ohm in a series arm moves a step by about 0.004 dB against the 1 kOhm of the ports, and in the 1
-and 2 dB bits the series arms are present in both states, so the error cancels there. The cm
-wiring below 0.1 Ohm belongs to the shunt switches, which are not drawn yet.
+and 2 dB bits the series arms are present in both states, so the error cancels there.
 
-Checks run on the array:
+Devices and wiring
+~~~~~~~~~~~~~~~~~~
 
-- ``signoff run signoff/att_core.toml`` in the clean-clone CI run on commit fc161cf: drc passed
-  (KLayout and Magic, zero errors); lvs and pex failed for the missing ports; the step_error row on
-  att_core alone could not be simulated. On the schematic, ``signoff sim`` of its bench gives
-  0.109 dB at tt and 0.118 dB at ss_hot, the worst of the five corners.
-- A one-off netgen comparison of Magic's extraction of the array, with ports ``in``, ``term``,
-  ``cm`` and ``vss`` added by hand, against the schematic's 430 ladder, trim, Rs and Rt units
-  (gate resistors left out): after netgen's series and parallel reduction both sides held the same
-  10 resistor groups on the same nets, and the layout held one more, the dummies shorted to vss.
-  signoff's own lvs drops shorted dummies, but it has not been run on a whole cell yet.
+The switches, gate resistors, inverters and MIM capacitors stand in one row below the array, tops
+aligned, from left to right: the trim inverters and trim switches, the bit 8 driver with Rg8se,
+M8se and M4se, Rg4se and the bit 4 driver, Rg8sh and Rg4sh, the four shunt switches side by side,
+Rg2sh, Rg1sh, the bit 2 and bit 1 drivers, and Cc8, Cc4, Cc2 and Cc1. Between the array and the row
+runs a channel of metal4 tracks (0.8 um wide, 1.4 um pitch), one net to a track and packed by left
+edge into 16 tracks, with the cm strap below them. Every pin rises on a metal3 stub (0.5 um) to
+its net's track, and the buses on the right of the array come down into the channel. The script
+stops if two stubs stand closer than 0.85 um, if a device reaches the channel, or if a generator
+returns another size than asked. The ports are ``in`` and ``term`` on their metal3 buses, ``cm``
+on the metal4 strap, ``vss`` on a metal1 dummy strap of the array, and ``vdd``, ``a0`` to ``a3``
+and ``t80`` to ``t82`` on their metal4 tracks.
+
+The series switches are drawn as 16 fingers of 20 um and the shunt switches as fingers of 10 um
+(12, 6, 6 and 3). The first drawing used 5 um fingers (64 in each series switch), and Magic
+extracts every finger as its own transistor. On the steps bench at tt the 20 dies then took 46.6
+CPU minutes, against 26.8 with 20 um fingers (``signoff sim``, 2026-12-24). The schematic has the
+same finger counts, so its junction areas match the drawing.
+
+cm wiring
+~~~~~~~~~
+
+The cm currents of the four shunt arms join in a metal4 strap 10 um high over the shunt switches,
+30 um long, and ``cm`` is labelled at its middle, where the cm driver is to connect. The same strap,
+at full height, runs left to the 4 um metal3 cm bus of the array, which carries Rt's return.
+Each shunt switch has its sources on its upper metal2 bar and rises through a metal3 sheet as wide
+as the switch into the strap, with a via2 array on the bar and a via3 array under the strap. The
+arm nodes (x1 to x8) leave on the lower bar to a stub beside the switch.
+
+Extraction is capacitance only, so the resistance was worked by hand from the drawn geometry and
+the kit's typical values (metal3 and metal4 0.047 Ohm per square, via1 4.5 Ohm, via2 and via3 3.41
+Ohm each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - M8sh arm
+     - M1sh arm
+   * - strap, from the arm's sheet to the ``cm`` label
+     - 0.053 Ohm
+     - 0.056 Ohm
+   * - via3 array, sheet to strap
+     - 0.041 Ohm (84 vias)
+     - 0.142 Ohm (24 vias)
+   * - metal3 sheet, bar to strap (9.2 um)
+     - 0.069 Ohm (6.3 um wide)
+     - 0.223 Ohm (1.9 um wide)
+   * - via2 array on the source bar
+     - 0.107 Ohm (32 vias)
+     - 0.43 Ohm (8 vias)
+   * - via1 on the source strips
+     - 0.214 Ohm (21 vias)
+     - 0.75 Ohm (6 vias)
+
+The part that all arms share is the strap between the sheets and the label, at most 0.056 Ohm,
+within the 0.1 Ohm that the cm budget leaves to wiring. The rest belongs to one arm alone and adds
+to its resistance: 0.43 Ohm to the 8 dB shunt arm (1.1 kOhm with its trims, 0.04 %) and 1.55 Ohm
+to the 1 dB shunt arm (4.4 kOhm, 0.04 %), each a few thousandths of a dB. M4sh and M2sh lie between
+the two. Rt's return runs through its row track, one group of four via2, the cm bus and the
+strap, about 6 Ohm on its 1 kOhm (0.6 %). That moves the termination, which acts on every state
+nearly alike, and, like all wiring resistance here, it is not simulated.
+
+Generator traps
+~~~~~~~~~~~~~~~
+
+- A via1 that lies wholly on a resistor pad's contact is dropped when Magic writes the GDS, so the
+  pins of the gate resistors stand beside their pads on a short metal1 strap.
+- A via centred half a grid unit off (pad centres such as 10.8175 um) was drawn 0.255 um high,
+  too small for a via1 cut, and Magic wrote none; every via centre is now snapped to the 5 nm grid.
+- Magic keeps no via2 on top of a via1, so a stack from metal1 to metal3 has its two vias 0.5 um
+  apart.
+- The generators name a new cell by a hash of its parameters, and a 10 um by 12 finger switch
+  hashed like the 20 um by 16 finger one, so the generator placed the series switch's cell for
+  M8sh. Its width is written 10.0, and the script checks each transistor's size as placed.
+- ``make layout`` removes the old GDS first and fails on any script error, so a broken script
+  never leaves an old layout behind for the checks.
+

@@ -232,13 +232,13 @@ for {set j 0} {$j < $rows + 2} {incr j} {
         if {[dict exists $tracks up:$up]} {
             set y [dict get $tracks up:$up]
             rect metal1 [expr {$x - $pad_half}] [expr {$y - $track_width / 2.0}] [expr {$x - $pad_half + 0.4}] [lindex $upper_pad 0]
-            via via1 [expr {$x - $pad_half + 0.2}] $y
+            foreach dy {-0.25 0.25} { via via1 [expr {$x - $pad_half + 0.2}] [expr {$y + $dy}] }
             dict lappend track_rows $up [list $x $y]
         }
         if {[dict exists $tracks lo:$lo]} {
             set y [dict get $tracks lo:$lo]
             rect metal1 [expr {$x + $pad_half - 0.4}] [lindex $lower_pad 1] [expr {$x + $pad_half}] [expr {$y + $track_width / 2.0}]
-            via via1 [expr {$x + $pad_half - 0.2}] $y
+            foreach dy {-0.25 0.25} { via via1 [expr {$x + $pad_half - 0.2}] [expr {$y + $dy}] }
             dict lappend track_rows $lo [list $x $y]
         }
     }
@@ -251,15 +251,19 @@ dict for {net points} $track_rows {
     foreach y [lsort -unique -real [lmap p $points {lindex $p 1}]] {
         set xs [lmap p $points {if {[lindex $p 1] == $y} {lindex $p 0} else continue}]
         set far [expr {$bx < $cx ? [tcl::mathfunc::max {*}$xs] + $pad_half : [tcl::mathfunc::min {*}$xs] - $pad_half}]
-        rect metal2 $bx [expr {$y - $track_width / 2.0}] $far [expr {$y + $track_width / 2.0}]
-        via via2 $bx $y
+        set near [expr {$bx < $cx ? $bx - 0.5 : $bx + 0.5}]
+        rect metal2 $near [expr {$y - $track_width / 2.0}] $far [expr {$y + $track_width / 2.0}]
+        foreach dx {-0.24 0.24} { foreach dy {-0.24 0.24} { via via2 [expr {$bx + $dx}] [expr {$y + $dy}] } }
         dict lappend bus_span $net $y
     }
 }
+# the cm bus is the outermost and widens outwards, to keep Rt's return low
+set cm_bus_width 4.0
 proc draw_bus {net {extra {}}} {
     set ys [concat [dict get $::bus_span $net] $extra]
     set bx [bus_x $net]
-    rect metal3 [expr {$bx - $::bus_width / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] [expr {$bx + $::bus_width / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    set right [expr {$bx + ($net eq "cm" ? $::cm_bus_width - $::bus_width / 2.0 : $::bus_width / 2.0)}]
+    rect metal3 [expr {$bx - $::bus_width / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] $right [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
 }
 foreach net $left_buses { draw_bus $net }
 
@@ -273,11 +277,11 @@ foreach i [list 0 [expr {$columns + 1}]] side {-1 1} {
         rect metal1 $x [expr {$y - 0.2}] $ring [expr {$y + 0.2}]
     }
 }
-# switches, gate resistors, drivers and capacitors in one row below the array, joined
+# switches, gate resistors, drivers and capacitors in one row below the array, tops aligned, joined
 # through a channel of metal4 tracks by metal3 stubs that rise from every pin
 set pins {}
 set device_gap 2.0
-set channel_height 36.0
+set channel_height 34.0
 set device_height 25.0
 set channel_top [expr {$ay1 - 2.0}]
 set device_y [expr {$channel_top - $channel_height - $device_height}]
@@ -315,7 +319,8 @@ proc next_x {width} {
 # a multi-finger mos with its gate, source, drain and body brought to stub columns
 proc mos {generator name w nf gate source drain body} {
     set x [next_x [expr {$nf * 0.48 + 3.5}]]
-    set box [place $generator $name $x $::device_y [list w $w l 0.15 nf $nf]]
+    set y [expr {$::device_y + $::device_height - $w - 2.6}]
+    set box [place $generator $name $x $y [list w $w l 0.15 nf $nf]]
     check_mos $name $box $w $nf
     lassign $box x1 y1 x2 y2
     lassign [centre $box] cx cy
@@ -431,7 +436,8 @@ proc shunt {name w nf gate drain} {
 proc resistors {name units} {
     set count [llength $units]
     set x [next_x [expr {$count * 1.89 + 4.0}]]
-    set box [place sky130_fd_pr__res_high_po_1p41 $name [expr {$x + 1.2}] $::device_y [list l 7.48 nx $count m 1]]
+    set y [expr {$::device_y + $::device_height - 13.8}]
+    set box [place sky130_fd_pr__res_high_po_1p41 $name [expr {$x + 1.2}] $y [list l 7.48 nx $count m 1]]
     lassign $box x1 y1 x2 y2
     lassign [centre $box] cx cy
     set base [expr {$cy - $::pitch_y / 2.0}]
@@ -469,7 +475,8 @@ proc resistors {name units} {
 # a mim capacitor, top plate out on metal4 above the bottom plate and down to metal3
 proc mim {name size top bottom} {
     set x [next_x [expr {$size + 2.0}]]
-    set box [place sky130_fd_pr__cap_mim_m3_1 $name $x $::device_y [list w $size l $size]]
+    set y [expr {$::device_y + $::device_height - $size - 4.0}]
+    set box [place sky130_fd_pr__cap_mim_m3_1 $name $x $y [list w $size l $size]]
     lassign $box x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set tx [expr {$cx - $size / 4.0}]
@@ -484,7 +491,7 @@ proc mim {name size top bottom} {
 }
 
 set bus_left [expr {[bus_x [lindex $right_buses 0]] - $bus_width / 2.0}]
-set bus_right [expr {[bus_x [lindex $right_buses end]] + $bus_width / 2.0}]
+set bus_right [expr {[bus_x cm] + $cm_bus_width - $bus_width / 2.0}]
 set cursor [expr {[column_x 0] + 2.5}]
 set placed {}
 set sheets {}
@@ -614,7 +621,7 @@ dict for {net span} $spans {
 }
 set cm_columns [lmap item $pins {if {[lindex $item 0] eq "cm"} {lindex $item 1} else continue}]
 foreach sheet $sheets { lappend cm_columns {*}[lrange $sheet 0 1] }
-rect metal4 [expr {[tcl::mathfunc::min {*}$cm_columns] - 0.5}] [expr {$cm_y - 1.0}] [expr {[tcl::mathfunc::max {*}$cm_columns] + 0.5}] $strap_top
+rect metal4 [expr {[tcl::mathfunc::min {*}$cm_columns] - 0.5}] $strap_bottom [expr {[tcl::mathfunc::max {*}$cm_columns] + 0.5}] $strap_top
 rect metal4 [expr {$shunts_from - 1.0}] $strap_bottom $shunts_to $strap_top
 foreach sheet $sheets {
     lassign $sheet left right low

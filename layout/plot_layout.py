@@ -1,6 +1,7 @@
 # png of a gds, all levels shown, for the docs
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 view = lay.LayoutView()
@@ -9,4 +10,7 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(sys.argv[2], 900, 900)
+box = view.cellview(0).layout().top_cell().dbbox()
+width = 1200
+height = max(300, int(width * box.height() / box.width()) + 40)
+view.save_image(sys.argv[2], width, height)

@@ -106,13 +106,18 @@ row convergence_d7).
 ## Layout
 
 `make layout` runs layout/att_core.tcl in Magic and writes build/layout/att_core.gds, which is not
-committed. It draws the attenuator's resistor array: 430 units of 2 kOhm in 11 rows of 40 with a
-ring of dummies, the rows of each bit placed in mirror about the middle row, metal2 tracks over the
-rows and metal3 buses beside them. The switches, gate resistors, inverters and MIM capacitors are
-not drawn yet. signoff/att_core.toml judges the drawn cell: its drc passes, and its lvs, pex and
-its one row on att_core alone (step error between 1 kOhm ports at 10 MHz) stay open in
-`signoff/pending` until the cell is complete. doc/att_core_layout.png shows the drawn cell
-(`make layout-png` renders it from the GDS with KLayout's python module, `$PYTHON_EXE`).
+committed. The script draws the whole attenuator from the kit's device generators: 430 resistor
+units of 2 kOhm in 11 rows of 40 with a ring of dummies, each bit's rows in mirror about the
+middle row, and below them one row of the series and shunt switches, gate resistors, inverters,
+trim switches and MIM capacitors, joined to the array through a channel of metal4 tracks. The
+shunt switches return into a metal4 cm strap. signoff/att_core.toml judges the drawn cell: drc
+(KLayout and Magic), lvs, extraction, its own row on att_core alone (step error between 1 kOhm
+ports at 10 MHz) and a planted layout fault (one resistor unit joined to the wrong net, which lvs
+must refuse). signoff/maat_ladder.toml and signoff/crossings.toml simulate the extracted
+attenuator in every bench. doc/att_core_layout.png shows the cell (`make layout-png` renders it
+from the GDS with KLayout's python module, `$PYTHON_EXE`).
+
+![att_core layout](doc/att_core_layout.png)
 
 ## Sign-off
 
