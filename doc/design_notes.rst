@@ -247,6 +247,15 @@ the rows rest on, so D7 is not mended; it stays as the pending row convergence_d
 search was cut instead (the trim walk measures only the codes it needs), which holds CI within its
 time.
 
+With the extracted attenuator each operating point costs more (Layout of att_core, Extraction for
+simulation), so two more cuts hold CI within 200 CPU minutes. The whole-circuit configurations set
+``noopiter``, which skips the direct Newton attempt that fails at every operating point; on one
+steps die at ss_cold the run took 122 s against 134 s and printed the same figures. And each bench
+searches only the trim that it judges: steps the 8 dB trim with the offset code held at 16, offset
+the offset trim with the 8 dB code held at 4, and main both. The ladder carries no dc current,
+because the preceding stage drives ``in`` at the level of cm, so the 8 dB code leaves the offset
+alone, and the offset code moves no ac gain.
+
 att_core alone shows a second case. Its own bench (att_core_steps on the schematic, ideal
 sources on every port, one-off ``signoff sim`` runs) solves directly at tt, ss_cold, ss_hot and ff_hot, but every one of its 16 operating points at
 ff_cold starts in gmin stepping, as does tt at -40 C. Ideal drivers on the gates, more iterations,
@@ -463,6 +472,24 @@ The series switches are drawn as 16 fingers of 20 um and the shunt switches as f
 extracts every finger as its own transistor. On the steps bench at tt the 20 dies then took 46.6
 CPU minutes, against 26.8 with 20 um fingers (``signoff sim``, 2026-12-24). The schematic has the
 same finger counts, so its junction areas match the drawing.
+
+Extraction for simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make extract`` runs layout/extract.tcl, a flat capacitance-only extraction of the GDS in Magic
+with the settings of signoff's own, and layout/sim_netlist.tcl then writes
+build/layout/att_core.sim.spice. That script restores the port list, which the GDS does not keep,
+in the schematic's order, leaves out the 116 dummy units whose every terminal is on vss, and sums
+the capacitors between each pair of nets. None of this changes a result. signoff/att_core.toml
+names this netlist as the cell's extraction, so signoff checks that it matches the schematic and
+holds at least half of Magic's capacitance (it holds all of it, 2944 fF of wiring), and
+signoff/maat_ladder.toml and signoff/crossings.toml simulate it in every bench.
+
+The extracted attenuator is slower to simulate than its schematic. On one steps die at tt, run
+alone outside signoff (2026-12-24), an operating point took 0.51 s with the schematic, 0.89 s with
+signoff's extraction, 0.78 s with the dummies left out, and 0.63 s with the coupling capacitors
+also removed, which the netlist keeps. The dummies are left out for that reason, and the benches
+were cut to the searches they need (Convergence).
 
 cm wiring
 ~~~~~~~~~

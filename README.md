@@ -121,20 +121,21 @@ from the GDS with KLayout's python module, `$PYTHON_EXE`).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the chip image, and its
+The project needs `signoff`, the sign-off command installed on the chip image. Its main
 configuration is `signoff/maat_ladder.toml` with the specification's limits in
-`signoff/maat_ladder.limits.toml`. The last line of `signoff run` is the verdict, and only
+`signoff/maat_ladder.limits.toml`; `signoff/att_core.toml` signs the drawn attenuator and
+`signoff/crossings.toml` runs the corners where passives move against the transistors. The last line of `signoff run` is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
 ## Set-up and use
 
-The tools come with the chip image (ngspice, xschem, signoff, tclsh and the sky130A kit under
+The tools come with the chip image (ngspice, xschem, Magic, signoff, tclsh and the sky130A kit under
 `$PDK_ROOT`). On a fresh machine:
 
 ```
-make main       # netlists from xschem, then the main bench at the typical corner
-.ci/run         # installs what CI needs, then make test: netlists, layout, synthesis check, unit tests, signoff run
+make main       # netlists from xschem, att_core drawn and extracted, then the main bench at the typical corner
+.ci/run         # installs what CI needs, then make test: netlists, layout, extraction, synthesis check, unit tests, signoff run
 ```
 
 `make test` is the test command. On a clean clone with an empty HOME and nothing else running,
@@ -152,9 +153,9 @@ must equal a fresh run.
 |---|---|
 | cells/ | xschem leaves (att_core, buffer, cmdrv, bias, osdac) and the SPICE top level with its loop points |
 | benches/ | ngspice decks, one for each group of rows, and the shared harness |
-| layout/ | Magic script that draws att_core from the kit's device generators |
+| layout/ | Magic script that draws att_core from the kit's device generators, its flat extraction and the script that readies that netlist for the benches |
 | synth/ | attenuator synthesis script, its input and its generated output |
-| tests/ | tcltest suites of the synthesis script and of the att_core netlist comparison; inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tcltest suites of the synthesis script, the att_core netlist comparison and the extraction script; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (maat_ladder.toml, att_core.toml for the drawn attenuator), corners where passives move against transistors (crossings.toml), locked limits and the pending list |
 | doc/ | design review table and design notes |
 
