@@ -9,6 +9,9 @@ set num_threads=1
 alterparam lp = 0
 alterparam state = 0
 reset
+* source stepping fails on this cold operating point and ngspice would fall back to a transient
+* one, so this bench keeps gmin stepping
+option gminsteps=1
 noise v(out) vsig dec 20 1k 50meg
 setplot noise1
 let density = onoise_spectrum

@@ -248,13 +248,24 @@ search was cut instead (the trim walk measures only the codes it needs), which h
 time.
 
 With the extracted attenuator each operating point costs more (Layout of att_core, Extraction for
-simulation), so two more cuts hold CI within 200 CPU minutes. The whole-circuit configurations set
-``noopiter``, which skips the direct Newton attempt that fails at every operating point; on one
-steps die at ss_cold the run took 122 s against 134 s and printed the same figures. And each bench
-searches only the trim that it judges: steps the 8 dB trim with the offset code held at 16, offset
-the offset trim with the 8 dB code held at 4, and main both. The ladder carries no dc current,
-because the preceding stage drives ``in`` at the level of cm, so the 8 dB code leaves the offset
-alone, and the offset code moves no ac gain.
+simulation), and three changes hold CI within its time. Each was run on single steps dies outside
+signoff on 2026-12-24.
+
+1. The whole-circuit configurations set ``noopiter``, which skips the direct Newton attempt that
+   fails at every operating point. One die at ss_cold took 122 s against 134 s and printed the
+   same figures.
+2. They also set ``gminsteps=0``, so the operating point is found by source stepping in place of
+   gmin stepping. One die at tt took 53.7 s against 88.4 s. The two solutions agree within the
+   simulator's tolerance: the step error read 0.077181 against 0.077272 dB, the step error at
+   100 kHz 0.098864 against 0.098856 dB and the phase spread 0.8554 against 0.8643 degrees.
+3. Each bench searches only the trim that it judges: steps the 8 dB trim with the offset code held
+   at 16, offset the offset trim with the 8 dB code held at 4, and main both. The ladder carries no
+   dc current, because the preceding stage drives ``in`` at the level of cm, so the 8 dB code
+   leaves the offset alone. The offset code moves no ac gain: one die at tt read 0.077272 dB with
+   code 16 and 0.077280 dB with its trimmed code 7.
+
+The clean-clone CI run on commit 1244a0f, with the first and third change, took 25 min 25 s and
+184.8 CPU minutes.
 
 att_core alone shows a second case. Its own bench (att_core_steps on the schematic, ideal
 sources on every port, one-off ``signoff sim`` runs) solves directly at tt, ss_cold, ss_hot and ff_hot, but every one of its 16 operating points at
