@@ -257,7 +257,11 @@ signoff on 2026-12-24.
 2. They also set ``gminsteps=0``, so the operating point is found by source stepping in place of
    gmin stepping. One die at tt took 53.7 s against 88.4 s. The two solutions agree within the
    simulator's tolerance: the step error read 0.077181 against 0.077272 dB, the step error at
-   100 kHz 0.098864 against 0.098856 dB and the phase spread 0.8554 against 0.8643 degrees.
+   100 kHz 0.098864 against 0.098856 dB and the phase spread 0.8554 against 0.8643 degrees. In
+   the noise bench, whose one operating point starts cold, source stepping failed at tt, ss_cold
+   and ff_cold in the CI run on commit 792a5ac, and ngspice fell back to a transient operating
+   point that read 216.4 uVrms at tt against 216.8 with gmin stepping. That bench sets
+   ``gminsteps=1`` again.
 3. Each bench searches only the trim that it judges: steps the 8 dB trim with the offset code held
    at 16, offset the offset trim with the 8 dB code held at 4, and main both. The ladder carries no
    dc current, because the preceding stage drives ``in`` at the level of cm, so the 8 dB code
@@ -265,7 +269,11 @@ signoff on 2026-12-24.
    code 16 and 0.077280 dB with its trimmed code 7.
 
 The clean-clone CI run on commit 1244a0f, with the first and third change, took 25 min 25 s and
-184.8 CPU minutes.
+184.8 CPU minutes; the run on commit 792a5ac, with all three, took 14 min 9 s and 105.2 CPU
+minutes. Every row's worst figure agreed within 0.002 dB, 0.01 MHz and 0.04 degrees, and the worst
+trimmed offset within 0.002 mV, but the three-sigma bounds of the signed offset moved by up to
+0.13 mV (fast range at ff_cold, -1.04 against -1.17 mV). That change was not traced to a die; an
+offset search that takes a neighbouring code near a decision edge would give it.
 
 att_core alone shows a second case. Its own bench (att_core_steps on the schematic, ideal
 sources on every port, one-off ``signoff sim`` runs) solves directly at tt, ss_cold, ss_hot and ff_hot, but every one of its 16 operating points at
@@ -561,3 +569,68 @@ Generator traps
 - ``make layout`` removes the old GDS first and fails on any script error, so a broken script
   never leaves an old layout behind for the checks.
 
+
+What extraction moved
+---------------------
+
+The figures below compare the schematic (clean-clone CI run on commit 9067dc6, which printed the
+values of the whole run on commit 3830266, estimated wire loads of 20 fF on term and 40 fF on cm)
+with the extracted attenuator (clean-clone CI run on commit db26b8a, no estimate on term or cm).
+The extraction puts 153 fF of wiring on term, 195 fF on cm and 34 fF on ``in``, 2944 fF in all.
+The buffer, cm driver, DAC and bias are schematics in both runs. The extracted attenuator has
+more transistors, one for each finger, so the fixed-seed mismatch draws fall on other devices and
+the dies of the two runs are not the same dies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic, tt
+     - extracted, tt
+     - schematic, worst
+     - extracted, worst
+   * - bandwidth, fast range
+     - 79.6 MHz
+     - 66.2 MHz
+     - 60.5 MHz, ff_hot_highrc
+     - 51.1 MHz, ff_hot_highrc
+   * - bandwidth, low-power range
+     - 28.7 MHz
+     - 27.4 MHz
+     - 20.3 MHz, ff_hot_highrc
+     - 19.5 MHz, ff_hot_highrc
+   * - flatness (a state's errors at 100 kHz, 1 MHz and 10 MHz)
+     - 0.026 dB
+     - 0.046 dB
+     - 0.031 dB
+     - 0.056 dB
+   * - phase spread at 10 MHz
+     - 0.90 deg
+     - 0.76 deg
+     - 1.31 deg, ss_cold
+     - 1.03 deg, ss_cold
+   * - step error at 10 MHz, trimmed (worst of 20 dies)
+     - 0.096 dB
+     - 0.109 dB
+     - 0.121 dB, ss_hot
+     - 0.127 dB, ss_hot
+   * - step error at 100 kHz, trimmed (worst of 20 dies)
+     - 0.092 dB
+     - 0.100 dB
+     - 0.106 dB, ss_hot
+     - 0.121 dB, ff_cold
+   * - phase margin of the cm loop, fast range
+     - 70.1 deg
+     - 67.1 deg
+     - 63.9 deg, ff_hot_lowv
+     - 61.4 deg, ff_hot_lowv
+
+The fast range loses 13 MHz at tt and 9 MHz at the crossing ff_hot_highrc, where it keeps only
+1.1 MHz over its 50 MHz limit; that is the thinnest margin of the extracted design, and it is
+printed by the crossings configuration in every CI run. Which extracted capacitance costs the
+bandwidth was not isolated; the 130 fF added on term alone makes a pole in the GHz range with the
+ladder's output resistance, so it is not that load alone. The flatness figure and the step error at 10 MHz
+rise by about 0.01 dB, while the phase spread falls. The cm loop loses about 3 degrees of margin
+with the extra capacitance on cm. The main transient at ss_hot (nominal die) reads 0.088 dB
+against 0.117 dB. THD, the buffer loop's margins, offset and supply current moved
+by less than their printed resolution or by amounts within the die-to-die spread.

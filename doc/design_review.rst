@@ -206,7 +206,8 @@ Review of the first cut
      - The cm budget and the FVF target disagreed, and the cm wiring is not extracted.
      - blocks step_error
      - 0.6 Ohm of movement for driver and wiring together from the 0.5 Ohm the synthesis assumes;
-       the wiring is held below 0.1 Ohm by drawn width in the layout.
+       the wiring is held below 0.1 Ohm by drawn width in the layout (0.056 Ohm shared, by hand
+       from the drawn strap; design notes, Layout of att_core).
      - stability prints Re(Zcm) in both ranges at every corner
    * - E5
      - 20 fixed dies can all pass where 1.6% of dies miss.

@@ -49,59 +49,58 @@ one held code serves the fast and the low-power range.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves, estimated wire loads) simulated in
-ngspice through `signoff`, in the runs `signoff run signoff/maat_ladder.toml` (verdict SIGNOFF
-OPEN) and `signoff run signoff/crossings.toml` (verdict SIGNOFF PASS) of 2026-12-24 on commit
-3830266. Only the resistor array of the attenuator is drawn yet (see "Layout" below), so no
-figure comes from an extracted layout, and the Verilog-A model does not exist yet. Those runs used
-the kit's generic res_high_po model for the attenuator's units; att_core now uses the
-res_high_po_1p41 model of the same drawn unit, which Magic extracts. The clean-clone CI runs on
-commits fc161cf and 9067dc6, with those units, printed the same value as the table for every row.
-Rows with mismatch ran 20 fixed-seed dies at each of the five locked corners; the crossings ran the nominal die. The clean-clone CI run on commit 4caf5c0 printed
-the same values for every row.
+Every figure below comes from the clean-clone CI run of 2026-12-24 on commit db26b8a, through
+`signoff run signoff/maat_ladder.toml` (verdict SIGNOFF OPEN) and `signoff run
+signoff/crossings.toml` (verdict SIGNOFF PASS). The attenuator is the extraction of its drawn
+layout (capacitance only, see "Layout" below); the buffer, cm driver, DAC and bias are simulated
+from their schematics with estimated wire loads on fb and out, which is why signoff's own table
+says "on the schematic". The Verilog-A model does not exist yet. Rows with mismatch ran 20
+fixed-seed dies at each of the five locked corners; the crossings ran the nominal die.
 
 | row | limit | tt | worst locked corner | worst crossing | status |
 |---|---|---|---|---|---|
-| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.096 dB (worst of 20 dies) | 0.121 dB, ss_hot die 15 | 0.074 dB, ss_hot_highrc | met on the schematic |
-| step_error_100k (own row) | at most 0.3 dB | 0.092 dB (worst of 20 dies) | 0.106 dB, ss_hot die 16 | 0.068 dB, ss_cold_highv | met on the schematic |
-| bandwidth_fast | at least 50 MHz | 79.6 MHz | 67.1 MHz, ss_hot | 60.5 MHz, ff_hot_highrc | met on the schematic |
-| bandwidth_lp | at least 10 MHz | 28.7 MHz | 24.7 MHz, ss_hot | 20.3 MHz, ff_hot_highrc | met on the schematic |
-| thd_fast | at most -50 dBc | -62.2 dBc | -54.8 dBc, ss_hot | -54.2 dBc, ff_hot_lowv | met on the schematic |
-| thd_lp | at most -50 dBc | -63.7 dBc | -55.8 dBc, ss_hot | -55.9 dBc, ff_hot_lowv | met on the schematic |
-| pm_buffer_fast | at least 55 deg | 66.0 deg | 62.1 deg, ss_cold | 61.0 deg, ss_cold_lowrc | met on the schematic |
-| pm_buffer_lp | at least 55 deg | 70.8 deg | 69.8 deg, ss_hot | 67.3 deg, ss_cold_lowrc | met on the schematic |
-| pm_cm_fast | at least 55 deg | 70.1 deg | 64.2 deg, ff_hot | 63.9 deg, ff_hot_lowv | met on the schematic |
-| pm_cm_lp | at least 55 deg | 70.1 deg | 64.1 deg, ff_hot | 63.9 deg, ff_hot_lowv | met on the schematic |
-| offset (trimmed, worse range) | at most 2 mV | 0.65 mV (worst of 20 dies) | 1.01 mV, ff_hot die 8 | 0.65 mV, ff_hot_highrc | met on the schematic |
-| offset_fast_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.05 to 0.90 mV over all corners | | met on the schematic |
-| offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.10 to 1.25 mV over all corners | | met on the schematic |
-| supply_fast (1.0 Vpp, 0 dB) | at most 2.6 mA | 1.614 mA | tt only | 2.02 mA, ff_hot_highrc (printed) | met on the schematic |
-| supply_lp (1.0 Vpp, 0 dB) | at most 0.8 mA | 0.717 mA | tt only | 0.87 mA, ff_hot_highrc (printed) | met on the schematic at tt |
-| main_typical (1 MHz transient) | at most 0.3 dB | 0.059 dB | tt only | | met on the schematic |
-| main | at most 0.3 dB | 0.059 dB | 0.117 dB, ss_hot | | met on the schematic |
+| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.109 dB (worst of 20 dies) | 0.127 dB, ss_hot die 6 | 0.100 dB, ff_hot_lowv | met, attenuator extracted |
+| step_error_100k (own row) | at most 0.3 dB | 0.100 dB (worst of 20 dies) | 0.121 dB, ff_cold die 9 | 0.113 dB, ss_cold_highv | met, attenuator extracted |
+| bandwidth_fast | at least 50 MHz | 66.2 MHz | 60.0 MHz, ss_hot | 51.1 MHz, ff_hot_highrc | met, attenuator extracted |
+| bandwidth_lp | at least 10 MHz | 27.4 MHz | 24.0 MHz, ss_hot | 19.5 MHz, ff_hot_highrc | met, attenuator extracted |
+| thd_fast | at most -50 dBc | -62.2 dBc | -54.9 dBc, ss_hot | -54.1 dBc, ff_hot_lowv | met, attenuator extracted |
+| thd_lp | at most -50 dBc | -63.7 dBc | -55.9 dBc, ss_hot | -55.8 dBc, ff_hot_lowv | met, attenuator extracted |
+| pm_buffer_fast | at least 55 deg | 66.1 deg | 62.2 deg, ss_cold | 61.1 deg, ss_cold_lowrc | met, attenuator extracted |
+| pm_buffer_lp | at least 55 deg | 70.8 deg | 69.8 deg, ss_hot | 67.3 deg, ss_cold_lowrc | met, attenuator extracted |
+| pm_cm_fast | at least 55 deg | 67.1 deg | 61.5 deg, ff_hot | 61.4 deg, ff_hot_lowv | met, attenuator extracted |
+| pm_cm_lp | at least 55 deg | 67.1 deg | 61.5 deg, ff_hot | 61.4 deg, ff_hot_lowv | met, attenuator extracted |
+| offset (trimmed, worse range) | at most 2 mV | 0.63 mV (worst of 20 dies) | 1.11 mV, ff_hot die 4 | 0.65 mV, ff_hot_highrc | met, attenuator extracted |
+| offset_fast_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.17 to 0.75 mV over all corners | | met, attenuator extracted |
+| offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.01 to 1.29 mV over all corners | | met, attenuator extracted |
+| supply_fast (1.0 Vpp, 0 dB) | at most 2.6 mA | 1.614 mA | tt only | 2.02 mA, ff_hot_highrc (printed) | met, attenuator extracted |
+| supply_lp (1.0 Vpp, 0 dB) | at most 0.8 mA | 0.717 mA | tt only | 0.87 mA, ff_hot_highrc (printed) | met at tt, attenuator extracted |
+| main_typical (1 MHz transient) | at most 0.3 dB | 0.061 dB | tt only | | met, attenuator extracted |
+| main | at most 0.3 dB | 0.061 dB | 0.088 dB, ss_hot | | met, attenuator extracted |
 | model_gain | at most 0.1 dB | | | | not built, pending |
 | logic and flow rows | | | | | not built, pending |
-| phase_spread (stretch) | at most 2 deg | 0.90 deg | 1.31 deg, ss_cold | 1.59 deg, ff_hot_highrc | met on the schematic |
-| noise (stretch) | at most 150 uVrms | 217 uVrms | 256 uVrms, ff_hot | | missed on the schematic |
+| phase_spread (stretch) | at most 2 deg | 0.76 deg | 1.03 deg, ss_cold | | met, attenuator extracted |
+| noise (stretch) | at most 150 uVrms | 217 uVrms | 255 uVrms, ff_hot | | missed, attenuator extracted |
 
-The same runs printed these figures, which no row judges. Untrimmed, the worst step error of the
-20 dies is 0.096 dB at tt and 0.127 dB at ss_hot; the trimmed worst is no larger than the
-untrimmed one in any of the 100 dies. Untrimmed, the worst offset is 5.3 mV at tt and 5.5 mV at
-ff_cold. Each state's step errors at 100 kHz, 1 MHz and 10 MHz agree within 0.026 dB at tt and
-0.031 dB everywhere. At 10 MHz Re(Zcm) lies between 0.28 and 0.46 Ohm and abs(Zcm) is at most
-3.26 Ohm, in both ranges, at every corner and crossing. The buffer loop crosses over at 69 MHz
-(fast) and 20 MHz (low-power) at tt. After a code change the output deviates from its settled
-waveform by at most 146 mV at tt and 199 mV at ff_cold (glitch_mv of main, at the change from
-state 3 to 4). The supply figures at the crossings are printed, not judged: the specification
-states supply current at tt.
+The same run printed these figures, which no row judges. Untrimmed, the worst step error of the
+20 dies is 0.108 dB at tt and 0.164 dB at ss_hot. In 18 of the 100 dies the trimmed figure at the
+die's corner is worse than the untrimmed one, 16 of them by at most 0.0015 dB and two (ff_cold
+dies 9 and 14) by 0.012 and 0.009 dB, because the code is chosen at 27 C and 1.8 V. Untrimmed,
+the worst offset is 3.1 mV at tt and 3.3 mV at ff_hot. Each state's step errors at 100 kHz,
+1 MHz and 10 MHz agree within 0.046 dB at tt and 0.056 dB everywhere. At 10 MHz Re(Zcm) lies
+between 0.28 and 0.46 Ohm and abs(Zcm) is at most 3.26 Ohm, in both ranges, at every corner and
+crossing. The buffer loop crosses over at 69 MHz (fast) and 20 MHz (low-power) at tt. After a
+code change the output deviates from its settled waveform by at most 138 mV at tt and 199 mV at
+ff_cold (glitch_mv of main, at the change from state 3 to 4). The supply figures at the crossings
+are printed, not judged: the specification states supply current at tt. The design notes
+(Layout of att_core, What extraction moved) compare these figures with the schematic's.
 
-`make mc` ran 200 dies of steps at ss_hot and of offset at ff_hot, the worst corners of that run,
-outside CI, on the schematic: every die meets both rows. The worst dies read 0.129 dB (step error,
-sample 186) and 1.21 mV (offset, sample 154); the design notes give the spread.
+`make mc` ran 200 dies of steps at ss_hot and of offset at ff_hot on the schematic, before the
+attenuator was drawn (design notes, Monte Carlo): every die met both rows. It has not been run on
+the extracted attenuator.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI
-prints. Every operating point still starts in dynamic gmin stepping (review finding D7, pending
-row convergence_d7).
+prints. Direct Newton still fails at every operating point of the whole circuit (review finding
+D7, pending row convergence_d7); the configurations find each one by source stepping.
 
 ## Layout
 
@@ -138,16 +137,17 @@ make main       # netlists from xschem, att_core drawn and extracted, then the m
 .ci/run         # installs what CI needs, then make test: netlists, layout, extraction, synthesis check, unit tests, signoff run
 ```
 
-`make test` is the test command. On a clean clone with an empty HOME and nothing else running,
-`.ci/run` took 19 min 45 s and 151.5 CPU minutes (user plus system, `/usr/bin/time -v`) on 8 cores
-at commit 4caf5c0, 21 min 50 s and 167.8 CPU minutes at commit db60824, 19 min 25 s and 147.8
-CPU minutes at commit fc161cf (the drawn array and signoff/att_core.toml), and 20 min 8 s and
-153.2 CPU minutes at commit 9067dc6 (only README text follows), all on 2026-12-24. In the last run
-signoff/crossings.toml ended SIGNOFF PASS, signoff/att_core.toml SIGNOFF OPEN (drc passed, with
-lvs, pex and its row open) and signoff/maat_ladder.toml SIGNOFF OPEN, with the model, logic and
-flow rows open. At 168 CPU minutes a 2-core machine needs about 84 minutes, within CI's
-120-minute limit. `make synth` rewrites the attenuator synthesis output, which is committed and
-must equal a fresh run.
+`make test` is the test command. On a clean clone with an empty HOME, on 8 cores on 2026-12-24
+(`/usr/bin/time -v`, user plus system), `.ci/run` took 20 min 8 s and 153.2 CPU minutes at commit
+9067dc6 (attenuator on the schematic), 25 min 25 s and 184.8 CPU minutes at commit 1244a0f
+(attenuator extracted, gmin stepping; one-off ngspice runs shared the machine, which lengthened
+its wall time but not its CPU minutes), 14 min 9 s and 105.2 CPU minutes
+at commit 792a5ac (source stepping), and 14 min 17 s and 106.8 CPU minutes at commit db26b8a, the
+run that the results above come from; only documents follow it. In that run
+signoff/att_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/maat_ladder.toml
+SIGNOFF OPEN, with the model, logic and flow rows open. At 107 CPU minutes a 2-core machine needs
+about 54 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis
+output, which is committed and must equal a fresh run.
 
 | path | contents |
 |---|---|
