@@ -554,6 +554,16 @@ the two. Rt's return runs through its row track, one group of four via2, the cm 
 strap, about 6 Ohm on its 1 kOhm (0.6 %). That moves the termination, which acts on every state
 nearly alike, and, like all wiring resistance here, it is not simulated.
 
+Checks run
+~~~~~~~~~~
+
+In the clean-clone CI run on commit db26b8a, ``signoff run signoff/att_core.toml`` ended SIGNOFF
+PASS: drc with zero errors in KLayout and Magic, lvs matched, the extraction held 2944 fF of
+wiring, the cell measured 83,524 um2, and the planted fault (one Rb2s1 unit joined to x2) failed
+lvs. Its own row on att_core alone, step error between 1 kOhm ports at 10 MHz with the 8 dB trim
+at code 4, read 0.121 dB at tt and 0.135 dB at ss_hot, the worst of the five corners, against
+0.109 and 0.118 dB on the schematic (``signoff sim`` before the drawing).
+
 Generator traps
 ~~~~~~~~~~~~~~~
 
