@@ -316,6 +316,28 @@ proc next_x {width} {
     return $x
 }
 
+# gate bars over the poly pads, joined by a strap outside the ring; returns the gate's column
+proc gate_strap {net cx cy w half} {
+    set top [expr {$cy + $w / 2.0 + 0.16}]
+    set bottom [expr {$cy - $w / 2.0 - 0.16}]
+    set left [expr {$cx - $half - 1.2}]
+    rect metal1 $left $top [expr {$cx + $half - 0.1}] [expr {$top + 0.23}]
+    rect metal1 $left $bottom [expr {$cx + $half - 0.1}] [expr {$bottom - 0.23}]
+    rect metal1 $left [expr {$bottom - 0.23}] [expr {$left + 0.4}] [expr {$top + 0.23}]
+    set gx [expr {$left + 0.2}]
+    up_from_metal1 $net $gx $cy
+    return $gx
+}
+
+# body from the top of the guard ring to a column at bx
+proc body_tie {net x2 y2 bx} {
+    set ring [expr {$y2 - 0.265}]
+    set tie [expr {$x2 - 0.48}]
+    via mcon $tie $ring
+    rect metal1 $tie [expr {$ring - 0.145}] $bx [expr {$ring + 0.145}]
+    up_from_metal1 $net $bx $ring
+}
+
 # a multi-finger mos with its gate, source, drain and body brought to stub columns
 proc mos {generator name w nf gate source drain body} {
     set x [next_x [expr {$nf * 0.48 + 3.5}]]
@@ -326,15 +348,7 @@ proc mos {generator name w nf gate source drain body} {
     lassign [centre $box] cx cy
     set half [expr {$nf * 0.24}]
 
-    # gate bars over the poly pads, joined by a strap outside the ring
-    set top [expr {$cy + $w / 2.0 + 0.16}]
-    set bottom [expr {$cy - $w / 2.0 - 0.16}]
-    set left [expr {$cx - $half - 1.2}]
-    rect metal1 $left $top [expr {$cx + $half - 0.1}] [expr {$top + 0.23}]
-    rect metal1 $left $bottom [expr {$cx + $half - 0.1}] [expr {$bottom - 0.23}]
-    rect metal1 $left [expr {$bottom - 0.23}] [expr {$left + 0.4}] [expr {$top + 0.23}]
-    set gx [expr {$left + 0.2}]
-    up_from_metal1 $gate $gx $cy
+    set gx [gate_strap $gate $cx $cy $w $half]
 
     # sources on a lower metal2 bar, drains on an upper one
     set offset [expr {max($w / 4.0, 0.3)}]
@@ -367,12 +381,7 @@ proc mos {generator name w nf gate source drain body} {
         }
     }
 
-    # body from the top of the guard ring
-    set ring [expr {$y2 - 0.265}]
-    set tie [expr {$x2 - 0.48}]
-    via mcon $tie $ring
-    rect metal1 $tie [expr {$ring - 0.145}] $bx [expr {$ring + 0.145}]
-    up_from_metal1 $body $bx $ring
+    body_tie $body $x2 $y2 $bx
 
     set ::cursor [expr {max($x2, $bx + 0.2) + $::device_gap}]
     dict set ::placed $name [list $x1 $y1 [expr {max($x2, $bx + 0.2)}] $y2]
@@ -389,14 +398,7 @@ proc shunt {name w nf gate drain} {
     lassign [centre $box] cx cy
     set half [expr {$nf * 0.24}]
 
-    set top [expr {$cy + $w / 2.0 + 0.16}]
-    set bottom [expr {$cy - $w / 2.0 - 0.16}]
-    set left [expr {$cx - $half - 1.2}]
-    rect metal1 $left $top [expr {$cx + $half - 0.1}] [expr {$top + 0.23}]
-    rect metal1 $left $bottom [expr {$cx + $half - 0.1}] [expr {$bottom - 0.23}]
-    rect metal1 $left [expr {$bottom - 0.23}] [expr {$left + 0.4}] [expr {$top + 0.23}]
-    set gx [expr {$left + 0.2}]
-    up_from_metal1 $gate $gx $cy
+    set gx [gate_strap $gate $cx $cy $w $half]
 
     set offset [expr {$w / 4.0}]
     set sy [expr {$cy + $offset}]
@@ -422,11 +424,7 @@ proc shunt {name w nf gate drain} {
     lappend ::sheets [list $sheet_left $sheet_right [expr {$sy - $bar}]]
 
     set bx [expr {$dx + 0.9}]
-    set ring [expr {$y2 - 0.265}]
-    set tie [expr {$x2 - 0.48}]
-    via mcon $tie $ring
-    rect metal1 $tie [expr {$ring - 0.145}] $bx [expr {$ring + 0.145}]
-    up_from_metal1 vss $bx $ring
+    body_tie vss $x2 $y2 $bx
 
     set ::cursor [expr {max($x2, $bx + 0.2) + $::device_gap}]
     dict set ::placed $name [list $x1 $y1 [expr {max($x2, $bx + 0.2)}] $y2]
