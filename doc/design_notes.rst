@@ -478,8 +478,8 @@ The switches, gate resistors, inverters and MIM capacitors stand in one row belo
 aligned, from left to right: the trim inverters and trim switches, the bit 8 driver with Rg8se,
 M8se and M4se, Rg4se and the bit 4 driver, Rg8sh and Rg4sh, the four shunt switches side by side,
 Rg2sh, Rg1sh, the bit 2 and bit 1 drivers, and Cc8, Cc4, Cc2 and Cc1. Between the array and the row
-runs a channel of metal4 tracks (0.8 um wide, 1.4 um pitch), one net to a track and packed by left
-edge into 16 tracks, with the cm strap below them. Every pin rises on a metal3 stub (0.5 um) to
+runs a channel of metal4 tracks (0.8 um wide, 1.4 um pitch), each net on one track and nets whose
+spans do not overlap sharing a track (left-edge packing, 16 tracks), with the cm strap below them. Every pin rises on a metal3 stub (0.5 um) to
 its net's track, and the buses on the right of the array come down into the channel. The script
 stops if two stubs stand closer than 0.85 um, if a device reaches the channel, or if a generator
 returns another size than asked. The ports are ``in`` and ``term`` on their metal3 buses, ``cm``
@@ -489,7 +489,8 @@ and ``t80`` to ``t82`` on their metal4 tracks.
 The series switches are drawn as 16 fingers of 20 um and the shunt switches as fingers of 10 um
 (12, 6, 6 and 3). The first drawing used 5 um fingers (64 in each series switch), and Magic
 extracts every finger as its own transistor. On the steps bench at tt the 20 dies then took 46.6
-CPU minutes, against 26.8 with 20 um fingers (``signoff sim``, 2026-12-24). The schematic has the
+CPU minutes, against 26.8 with 20 um fingers in every switch, before the shunts moved to 10 um
+fingers under the cm strap (``signoff sim``, 2026-12-24). The schematic has the
 same finger counts, so its junction areas match the drawing.
 
 Extraction for simulation

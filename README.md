@@ -112,8 +112,11 @@ trim switches and MIM capacitors, joined to the array through a channel of metal
 shunt switches return into a metal4 cm strap. signoff/att_core.toml judges the drawn cell: drc
 (KLayout and Magic), lvs, extraction, its own row on att_core alone (step error between 1 kOhm
 ports at 10 MHz) and a planted layout fault (one resistor unit joined to the wrong net, which lvs
-must refuse). signoff/maat_ladder.toml and signoff/crossings.toml simulate the extracted
-attenuator in every bench. doc/att_core_layout.png shows the cell (`make layout-png` renders it
+must refuse). `make extract` writes the netlist that the benches simulate,
+build/layout/att_core.sim.spice: Magic's flat capacitance-only extraction of the GDS, with the
+ports in the schematic's order and the shorted dummy units left out. att_core.toml names it as
+the cell's extraction, so signoff checks it against the schematic, and signoff/maat_ladder.toml and
+signoff/crossings.toml simulate it in every bench. doc/att_core_layout.png shows the cell (`make layout-png` renders it
 from the GDS with KLayout's python module, `$PYTHON_EXE`).
 
 ![att_core layout](doc/att_core_layout.png)
