@@ -147,7 +147,9 @@ make main       # netlists from xschem, att_core drawn and extracted, then the m
 its wall time but not its CPU minutes), 14 min 9 s and 105.2 CPU minutes
 at commit 792a5ac (source stepping), and 14 min 17 s and 106.8 CPU minutes at commit db26b8a, the
 run that the results above come from; only documents and a refactor of the layout script, which
-draws the same cell (every .mag file equal but for timestamps), follow it. In that run
+draws the same cell (every .mag file equal but for timestamps), follow it. The same clean-clone
+run on commit 003eced, which holds those, took 14 min 35 s and 107.2 CPU minutes with the same
+verdicts. In the run on db26b8a
 signoff/att_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/maat_ladder.toml
 SIGNOFF OPEN, with the model, logic and flow rows open. At 107 CPU minutes a 2-core machine needs
 about 54 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis
