@@ -4,13 +4,29 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 30 0 0 {name=p2 lab=vss}
-C {iopin.sym} -200 60 0 0 {name=p3 lab=ibias}
-C {iopin.sym} -200 90 0 0 {name=p4 lab=ibbuf}
-C {iopin.sym} -200 120 0 0 {name=p5 lab=ibcm}
-C {iopin.sym} -200 150 0 0 {name=p6 lab=ibdac}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref
+N 20 -100 180 -100 {}
+N 180 -100 180 -60 {}
+N 180 -60 180 -30 {}
+N 180 -60 240 -60 {}
+N 240 -60 240 0 {}
+N 240 0 240 80 {}
+N 220 0 240 0 {}
+N 440 0 460 0 {}
+N 440 0 440 80 {}
+N 500 -100 500 -30 {}
+N 740 0 760 0 {}
+N 740 0 740 80 {}
+N 800 -100 800 -30 {}
+N 1040 0 1060 0 {}
+N 1040 0 1040 80 {}
+N 1100 -100 1100 -30 {}
+N 240 80 440 80 {}
+N 440 80 740 80 {}
+N 740 80 1040 80 {}
+C {iopin.sym} -160 -200 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -160 -170 0 1 {name=p2 lab=vss}
+C {iopin.sym} 20 -100 0 1 {name=p3 lab=ibias}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 0 0 1 {name=Mref
 L=2
 W=4
 nf=2
@@ -22,16 +38,14 @@ ps=9.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
+body=vss
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 30 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 40 0 0 0 {name=l10 sig_type=std_logic lab=vss}
-N 20 0 40 0 {lab=vss}
-T {long channel for mirror accuracy, 0.2 V overdrive at 10 uA} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=Mbuf
+T {long channel for mirror accuracy, 0.2 V
+overdrive at 10 uA} 170 45 0 1 0.2 0.2 {}
+C {gnd.sym} 180 30 0 0 {name=l1 lab=vss global=false}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 0 0 0 {name=Mbuf
 L=2
 W=4
 nf=2
@@ -43,16 +57,14 @@ ps=9.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
+body=vss
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -30 0 0 {name=l11 sig_type=std_logic lab=ibbuf}
-C {lab_pin.sym} 340 0 0 0 {name=l12 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 380 30 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-N 380 0 400 0 {lab=vss}
-T {10 uA to the buffer} 420 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=Mcm
+T {10 uA to the buffer} 520 45 0 0 0.2 0.2 {}
+C {iopin.sym} 500 -100 0 0 {name=p4 lab=ibbuf}
+C {gnd.sym} 500 30 0 0 {name=l2 lab=vss global=false}
+C {sky130_fd_pr/nfet3_01v8.sym} 780 0 0 0 {name=Mcm
 L=2
 W=4
 nf=2
@@ -64,16 +76,14 @@ ps=9.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
+body=vss
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 740 -30 0 0 {name=l15 sig_type=std_logic lab=ibcm}
-C {lab_pin.sym} 700 0 0 0 {name=l16 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 740 30 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-N 740 0 760 0 {lab=vss}
-T {10 uA to the common-mode driver} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mdac
+T {10 uA to the common-mode driver} 820 45 0 0 0.2 0.2 {}
+C {iopin.sym} 800 -100 0 0 {name=p5 lab=ibcm}
+C {gnd.sym} 800 30 0 0 {name=l3 lab=vss global=false}
+C {sky130_fd_pr/nfet3_01v8.sym} 1080 0 0 0 {name=Mdac
 L=2
 W=4
 nf=2
@@ -85,12 +95,10 @@ ps=9.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
+body=vss
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 -30 0 0 {name=l19 sig_type=std_logic lab=ibdac}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1100 30 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 0 0 0 {name=l22 sig_type=std_logic lab=vss}
-N 1100 0 1120 0 {lab=vss}
-T {10 uA to the offset dac} 1140 40 0 0 0.2 0.2 {}
+T {10 uA to the offset dac} 1120 45 0 0 0.2 0.2 {}
+C {iopin.sym} 1100 -100 0 0 {name=p6 lab=ibdac}
+C {gnd.sym} 1100 30 0 0 {name=l4 lab=vss global=false}
