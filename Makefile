@@ -3,9 +3,9 @@ LEAVES := att_core buffer cmdrv bias osdac
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/maat_ladder.toml
 
-.PHONY: all netlists layout extract layout-png synth synth-check test unit signoff main mc mc-steps mc-offset clean
+.PHONY: all netlists layout extract layout-png synth synth-check model gates sweeps plots test unit signoff main mc mc-steps mc-offset clean
 
-all: netlists layout extract synth
+all: netlists layout extract synth model gates
 
 netlists: $(NETLISTS)
 
@@ -37,20 +37,51 @@ build/layout/att_core.sim.spice: build/layout/att_core.gds layout/extract.tcl la
 layout-png: build/layout/att_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/att_core.gds doc/att_core_layout.png
 
+# the Verilog-A model, compiled for ngspice's OSDI interface
+model: build/maat_ladder.osdi
+
+build/maat_ladder.osdi: model/maat_ladder.va
+	@mkdir -p build
+	openvaf model/maat_ladder.va -o $@ > build/openvaf.log 2>&1 || { cat build/openvaf.log; exit 1; }
+
+# ladder_ctrl on the typical standard cells, and at transistor level for the whole-circuit benches
+gates: build/ladder_ctrl.spice
+
+build/ladder_ctrl.v: rtl/ladder_ctrl.sv synth/ladder_ctrl_synth.tcl
+	@mkdir -p build
+	yosys -q -c synth/ladder_ctrl_synth.tcl -l build/ladder_ctrl_synth.log
+
+build/ladder_ctrl.spice: build/ladder_ctrl.v synth/ladder_ctrl_spice.tcl
+	tclsh synth/ladder_ctrl_spice.tcl build/ladder_ctrl.v $@
+
+# outside CI: the model's gain and phase of every state and range at every corner, in build/sweeps
+sweeps: netlists extract model gates
+	tclsh model/sweeps.tcl
+
+# outside CI: the datasheet's plots from the whole run in build/signoff/maat_ladder, the model
+# sweeps and make mc-offset; matplotlib goes into a virtual environment under build/
+PLOT_RUN := build/signoff/maat_ladder
+plots: build/venv/bin/python
+	build/venv/bin/python doc/plots.py --run $(PLOT_RUN) --sweeps build/sweeps/sweeps.csv --mc build/signoff/mc_offset
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
 synth: synth/att_synth.out
 
 synth/att_synth.out: synth/att_synth.tcl synth/att_synth.in
 	tclsh synth/att_synth.tcl -input synth/att_synth.in > $@.tmp && mv $@.tmp $@
 
-unit: build/att_core.spice
+unit: netlists
 	tclsh tests/all.tcl
 
-main: netlists extract
+main: netlists extract model gates
 	signoff sim $(CONFIG) main --corner tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout extract
+signoff: netlists layout extract model gates
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # the synthesis output is committed, so it must equal a fresh run
@@ -59,7 +90,7 @@ synth-check:
 	tclsh synth/att_synth.tcl -input synth/att_synth.in > build/att_synth.out
 	diff synth/att_synth.out build/att_synth.out
 
-test: netlists layout extract synth-check unit signoff
+test: netlists layout extract model gates synth-check unit signoff
 
 # outside CI: 200 dies of steps and offset at their worst corners in the whole run on commit
 # 3830266 (steps at ss_hot, offset at ff_hot), recorded in the design notes
@@ -70,10 +101,10 @@ MC_JOBS := 8
 
 mc: mc-steps mc-offset
 
-mc-steps: netlists extract
+mc-steps: netlists extract gates
 	signoff sim $(CONFIG) steps --corner $(MC_STEPS_CORNER) --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/signoff/mc_steps
 
-mc-offset: netlists extract
+mc-offset: netlists extract gates
 	signoff sim $(CONFIG) offset --corner $(MC_OFFSET_CORNER) --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/signoff/mc_offset
 
 clean:

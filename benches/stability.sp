@@ -24,6 +24,7 @@ Izcm 0 cm dc 0 ac {izcm}
 
 .control
 set num_threads=1
+set wr_singlescale
 
 * tian: voltage injection, then current injection, at each probe
 foreach loop 1 2
@@ -88,17 +89,21 @@ foreach loop 1 2
       if $range = 0
         echo "pm_buf_fast_deg = $&margin"
         echo "crossover_buf_fast_mhz = $&crossover_mhz"
+        wrdata loop_buffer_fast.txt gain_db phase_deg
       else
         echo "pm_buf_lp_deg = $&margin"
         echo "crossover_buf_lp_mhz = $&crossover_mhz"
+        wrdata loop_buffer_lp.txt gain_db phase_deg
       end
     else
       if $range = 0
         echo "pm_cm_fast_deg = $&margin"
         echo "crossover_cm_fast_mhz = $&crossover_mhz"
+        wrdata loop_cm_fast.txt gain_db phase_deg
       else
         echo "pm_cm_lp_deg = $&margin"
         echo "crossover_cm_lp_mhz = $&crossover_mhz"
+        wrdata loop_cm_lp.txt gain_db phase_deg
       end
     end
   end

@@ -1,5 +1,30 @@
 * maat-ladder step-gain block, one I or Q path
-.subckt maat_ladder vdd vss in cm out vocm ibias a0 a1 a2 a3 lp tos0 tos1 tos2 tos3 tos4 t80 t81 t82
+.subckt maat_ladder vdd vss in cm out vocm ibias clk rst_n ld a0 a1 a2 a3 lp tos0 tos1 tos2 tos3 tos4
++ t80 t81 t82
+Xctrl vdd vss clk rst_n ld a0 a1 a2 a3 lp tos0 tos1 tos2 tos3 tos4 t80 t81 t82
++ ra0 ra1 ra2 ra3 rlp rtos0 rtos1 rtos2 rtos3 rtos4 rt80 rt81 rt82 ladder_ctrl
+Xanalog vdd vss in cm out vocm ibias ra0 ra1 ra2 ra3 rlp rtos0 rtos1 rtos2 rtos3 rtos4 rt80 rt81 rt82
++ maat_ladder_analog
+
+* estimated wiring from the registers to the inverters and switches
+Cwa0 ra0 vss 10f
+Cwa1 ra1 vss 10f
+Cwa2 ra2 vss 10f
+Cwa3 ra3 vss 10f
+Cwlp rlp vss 20f
+Cwtos0 rtos0 vss 10f
+Cwtos1 rtos1 vss 10f
+Cwtos2 rtos2 vss 10f
+Cwtos3 rtos3 vss 10f
+Cwtos4 rtos4 vss 10f
+Cwt80 rt80 vss 10f
+Cwt81 rt81 vss 10f
+Cwt82 rt82 vss 10f
+.ends
+
+* the analog path, its code pins driven by the registers
+.subckt maat_ladder_analog vdd vss in cm out vocm ibias a0 a1 a2 a3 lp tos0 tos1 tos2 tos3 tos4 t80 t81
++ t82
 Xloops vdd vss in cm out vocm ibias a0 a1 a2 a3 lp tos0 tos1 tos2 tos3 tos4 t80 t81 t82 out fold fold
 + maat_ladder_loops
 .ends

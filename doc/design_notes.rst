@@ -151,7 +151,9 @@ switches inject less charge. main prints glitch_mv: 146 mV at tt, and from 100 m
 199 mV (ff_cold) over the locked corners in the whole run, each time at the change from state 3
 to state 4, where the 4 dB bit attenuates and the 1 and 2 dB bits leave their attenuating state at
 once. The next largest is the change to state 12 (75 mV at tt). No row of the specification judges it;
-the attenuate-first order of ladder_ctrl, which is not built yet, changes this sequence.
+ladder_ctrl now applies a | a_in before the new code, so the change from state 3 to state 4 passes
+through state 7. With the registers in the loop, main printed 97.7 mV at tt (``signoff sim``,
+2026-12-24), again at the change to state 4, and 92.9 mV at the change to state 8.
 
 Bandwidth and phase margin at the crossings
 -------------------------------------------
@@ -645,3 +647,65 @@ rise by about 0.01 dB, while the phase spread falls. The cm loop loses about 3 d
 with the extra capacitance on cm. The main transient at ss_hot (nominal die) reads 0.088 dB
 against 0.117 dB. THD, the buffer loop's margins, offset and supply current moved
 by less than their printed resolution or by amounts within the die-to-die spread.
+
+Hold of a | a_in
+----------------
+
+ladder_ctrl holds a | a_in for HOLD clocks before the new code, and HOLD must cover five time
+constants of the slowest gate network. A one-off transient of the schematic att_core at ss_cold,
+with the 8 dB bit stepped through 100 Ohm, gave 10 to 90% gate times of 0.80 and 1.09 ns on the
+series switch and 0.64 and 1.08 ns on the shunt switch, so the time constant is about 0.5 ns and
+five of them take 2.5 ns. One clock of 10 ns would cover it. HOLD is 2, so the register's own
+clock-to-output delay and a slower extracted gate network still leave the attenuating switches
+settled before the others open.
+
+Clock in the whole-circuit transients
+-------------------------------------
+
+With ladder_ctrl at transistor level and the clock running at 100 MHz through the whole 53 us of
+main, one run at tt had used 15 CPU minutes when it was stopped, against about 2 minutes without
+the logic, and the supply bench took about 10 CPU minutes. Every clock edge forces short time
+steps across the whole circuit. The registers need the clock only to load a code and to count the
+hold, so main now clocks in bursts of seven edges around each load (two before the load edge,
+four after it). The supply bench starts the clock 10 ns before its load, 100 ns before the one
+signal period over which it averages the current, and keeps it running through that period, so
+supply_fast and supply_lp carry the clock current. The datasheet states the clock that a load
+needs. At tt main then took about 4.5 minutes of wall time on a shared machine, and the supply
+bench 140 CPU seconds.
+
+Model
+-----
+
+The model bench fits the Verilog-A model from three block simulations at the corner. The buffer
+alone, driven at cm's nominal level with its DAC and bias, gives the closed-loop gain, the dc
+output (hence the offset term), the response from 100 kHz to 1 GHz and the input capacitance at
+10 MHz. att_core with the transistor cm driver, term loaded by that capacitance, gives the gain of
+each state at 100 kHz and 10 MHz, the input resistance, cm's dc level and its impedance. The state
+gains are taken at 100 kHz. The pole pair of each range passes through the -3 dB frequency of
+attenuator and buffer together in state 0 and through their magnitude at 10 MHz.
+
+The first fit at tt (``signoff sim``, 2026-12-24) left 0.038 dB between model and transistors at
+10 MHz, and 0.043 to 0.049 dB at the other corners. The differences follow the state (state 3
+reads 0.038 dB high, states 12 and 14 read 0.035 dB low), because each state's own loss between
+100 kHz and 10 MHz, set by its shunt-arm capacitors, is not carried: the model gives every state
+of a range the same poles, so it also gives every state the same phase. The phase spread comes
+from the transistor benches only.
+
+Model in co-simulation
+----------------------
+
+With the pole pair written as ddt(V(y))/w0 - V(dy), ngspice stopped after 6 ns of the logic bench
+with "timestep too small" on the model's internal node as soon as the co-simulated registers
+switched a code pin, and the same happened with a plain digital source in place of Icarus. Written
+as ddt(V(y)) - w0*V(dy), the same equations run at the bench's steps, and the model bench gives
+the same 0.0383 dB at tt. The logic bench also needs a timescale on the co-simulated module,
+without which vvp never advances and the outputs stay low with no message, so a wrapper
+(benches/ladder_ctrl_cosim.sv) gives one.
+
+Planted faults after the redrawn buffer
+---------------------------------------
+
+The patch of the Miller capacitor fault was written against the buffer's first drawing and no
+longer applied once the buffer was redrawn. It was written again against the new sheet, with
+the same slip (Ccp 1.7 um wide in place of 17 um).
+

@@ -36,10 +36,18 @@ designed for it.
 | out | output | ADC input, 2 pF |
 | vocm | input | 0.9 V common-mode reference from the ADC |
 | ibias | input | 10 uA, sunk by a diode nfet |
+| clk | input | register clock, 10 ns, needed only around a load |
+| rst_n | input | asynchronous reset, low active, released in step with clk |
+| ld | input | loads the four codes on the rising clk edge |
 | a3..a0 | input | 8, 4, 2 and 1 dB bits, 1 = attenuate |
 | lp | input | 1 = low-power range |
 | tos4..tos0 | input | offset trim, offset binary, 16 = no correction, about 0.47 mV a step |
 | t82..t80 | input | 8 dB bit trim, 4 = nominal, 0.05 dB a step |
+
+The codes pass through ladder_ctrl, whose registers take them on the rising clk edge while ld is
+high. A change of the attenuation code first applies the old code OR the new one for two clocks,
+so no transition passes through less attenuation than either end, and then the new code. Reset
+gives a = 15, lp = 1, tos = 16 and t8 = 4. doc/datasheet.rst gives the timing.
 
 Both trim codes are found at 27 C and 1.8 V for each die and held at every corner. The 8 dB trim
 takes the code with the least worst step error over states 8 to 15 at 10 MHz, walking from code 4
@@ -157,13 +165,16 @@ output, which is committed and must equal a fresh run.
 
 | path | contents |
 |---|---|
-| cells/ | xschem leaves (att_core, buffer, cmdrv, bias, osdac) and the SPICE top level with its loop points |
+| cells/ | xschem leaves (att_core, buffer, cmdrv, bias, osdac) and the SPICE top level with the registers, the analog path and its loop points |
+| rtl/ | ladder_ctrl in SystemVerilog |
+| model/ | the Verilog-A model for OpenVAF and the script of `make sweeps` |
+| flow/ | ladder_ctrl through the stock OpenROAD flow on sky130hd, and the flow bench |
 | benches/ | ngspice decks, one for each group of rows, and the shared harness |
 | layout/ | Magic script that draws att_core from the kit's device generators, its flat extraction and the script that readies that netlist for the benches |
-| synth/ | attenuator synthesis script, its input and its generated output |
-| tests/ | tcltest suites of the synthesis script, the att_core netlist comparison and the extraction script; inputs in tests/cases/, planted faults in tests/faults/ |
+| synth/ | attenuator synthesis script, its input and its generated output; ladder_ctrl's synthesis and its conversion to a transistor netlist of kit cells |
+| tests/ | tcltest suites of the project's scripts and measurements (synthesis, netlist comparisons, extraction, model fit, logic bench, flow reports, gate netlist, datasheet table); inputs in tests/cases/, a kit excerpt in tests/fixtures/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (maat_ladder.toml, att_core.toml for the drawn attenuator), corners where passives move against transistors (crossings.toml), locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, its plots and the scripts that make them, design review table and design notes |
 
 `make mc` runs 200 dies of steps and offset at their worst corners (outside CI, about three hours on
 8 cores).
