@@ -320,6 +320,29 @@ In the first pass, samples 20 and 21 of steps stopped at signoff's 30-minute lim
 ran at low priority beside a CI run; the same two dies were run again alone (``signoff sim`` with
 21 samples) and their figures (0.089 and 0.100 dB) are in the counts above.
 
+``make mc-offset`` ran again on 2026-12-24 on the extracted attenuator (the tree of commit
+2e138ff, -j 6): 200 of 200 dies meet 2 mV, the worst die at 1.30 mV (sample 156, low-power
+range), untrimmed at most 6.1 mV. The mean plus and minus three sigma lies between -0.83 and
+0.75 mV (fast) and -0.43 and 1.27 mV (low-power).
+
+``make mc-steps`` on the same tree ran 200 dies of steps at ss_hot: every die meets step_error and
+step_error_100k. The worst die is sample 145, with 0.140 dB at 10 MHz and 0.120 dB at 100 kHz;
+over the dies the worst step error at 10 MHz has mean 0.105 dB and sigma 0.013 dB (mean plus three
+sigma 0.144 dB), and at 100 kHz mean 0.080 dB and sigma 0.011 dB. The phase spread is at most
+0.80 degrees, each state's errors at the three frequencies agree within 0.042 dB, the 8 dB code
+moved from 4 in 140 dies, and no die reads worse trimmed than untrimmed at ss_hot (untrimmed at
+most 0.170 dB).
+
+Dies after the redrawn leaves
+-----------------------------
+
+The redrawn buffer, cm driver, DAC and bias netlist the same devices in another order, so the
+fixed-seed mismatch draws of the whole run fall on other devices and its 20 dies at each corner
+are not the dies of the run before. Between the CI runs on commits 003eced and 2e138ff the worst
+trimmed offset moved from 1.11 mV (ff_hot) to 0.97 mV (ff_cold) and the worst step error at
+10 MHz from 0.127 to 0.126 dB, while every figure without mismatch (bandwidth, THD, phase margins,
+the crossings) stayed the same to its printed resolution.
+
 Crossings
 ---------
 

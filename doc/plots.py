@@ -87,6 +87,7 @@ def step_error(run, corner, out):
     for lp, axis in zip((0, 1), axes):
         axis.set_title(f"{RANGES[lp]} range, {len(folders)} dies at {corner}")
         axis.set_xlabel("state (dB)")
+        axis.set_xticks(range(0, 16, 3))
         axis.axhline(0.3, color="red", linewidth=0.6)
         axis.axhline(-0.3, color="red", linewidth=0.6)
         axis.grid(True, linewidth=0.3)
@@ -139,21 +140,23 @@ def thd_spectrum(run, corner, out):
 
 
 def offset_histogram(mc, out):
-    values = {"offset_fast_spread": [], "offset_lp_spread": []}
-    with open(mc / "spec" / "values.csv", newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] in values:
-                values[row["row"]].append(float(row["value"]))
-    for name, found in values.items():
-        if len(found) < 20:
-            fail(f"only {len(found)} dies of {name} in {mc}")
+    values = {"vos_fast_mv": [], "vos_lp_mv": []}
+    folders = sorted((mc / "spec" / "offset").glob("*_sample_*"))
+    for folder in folders:
+        text = read_text(folder / "run.log")
+        for name, found in values.items():
+            match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+            if not match:
+                fail(f"no {name} in {folder}")
+            found.append(float(match.group(1)))
+    if len(folders) < 20:
+        fail(f"only {len(folders)} dies in {mc}")
+    corner = folders[0].name.split("_sample_")[0]
     figure, axis = plt.subplots(figsize=(6, 3))
-    axis.hist([values["offset_fast_spread"], values["offset_lp_spread"]], bins=20,
-              label=["fast", "low-power"])
+    axis.hist([values["vos_fast_mv"], values["vos_lp_mv"]], bins=20, label=["fast", "low-power"])
     axis.set_xlabel("offset after trim, referred to the input (mV)")
     axis.set_ylabel("dies")
-    count = len(values["offset_fast_spread"])
-    axis.set_title(f"{count} dies, make mc-offset")
+    axis.set_title(f"{len(folders)} dies at {corner}, make mc-offset")
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "offset_histogram.png", dpi=90)

@@ -86,6 +86,7 @@ end
     foreach range {fast lp} {
         set least 1e12
         set most 0
+        set low_gains {}
         foreach state $states {
             set frequencies {}
             set gains {}
@@ -100,19 +101,22 @@ end
                 lappend frequencies $frequency
                 lappend gains $gain
             }
+            lappend low_gains [lindex $gains 0]
             set f3 [corner_frequency $frequencies $gains]
             set least [expr {min($least, $f3)}]
             set most [expr {max($most, $f3)}]
         }
-        lappend summary [list $corner $range [format %.1f [expr {$least/1e6}]] [format %.1f [expr {$most/1e6}]] $difference]
+        lappend summary [list $corner $range [format %.1f [expr {$least/1e6}]] [format %.1f [expr {$most/1e6}]] \
+            [format %.3f [lindex $low_gains 0]] [format %.3f [lindex $low_gains 15]] $difference]
     }
 }
 close $table
 
 set handle [open [file join $out summary.txt] w]
-puts $handle [format "%-8s %-5s %12s %12s %14s" corner range "least f3 MHz" "most f3 MHz" "model diff dB"]
+puts $handle [format "%-8s %-5s %12s %12s %14s %14s %14s" corner range "least f3 MHz" "most f3 MHz" \
+    "state 0 dB" "state 15 dB" "model diff dB"]
 foreach row $summary {
-    puts $handle [format "%-8s %-5s %12s %12s %14s" {*}$row]
+    puts $handle [format "%-8s %-5s %12s %12s %14s %14s %14s" {*}$row]
 }
 close $handle
 puts [exec cat [file join $out summary.txt]]

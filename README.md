@@ -57,57 +57,63 @@ one held code serves the fast and the low-power range.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-24 on commit db26b8a, through
-`signoff run signoff/maat_ladder.toml` (verdict SIGNOFF OPEN) and `signoff run
-signoff/crossings.toml` (verdict SIGNOFF PASS). The attenuator is the extraction of its drawn
+Every figure below comes from the clean-clone CI run of 2026-12-24 on commit 2e138ff, through
+`signoff run` on signoff/maat_ladder.toml (verdict SIGNOFF PASS), signoff/att_core.toml (SIGNOFF
+PASS) and signoff/crossings.toml (SIGNOFF PASS). The attenuator is the extraction of its drawn
 layout (capacitance only, see "Layout" below); the buffer, cm driver, DAC and bias are simulated
-from their schematics with estimated wire loads on fb and out, which is why signoff's own table
-says "on the schematic". The Verilog-A model does not exist yet. Rows with mismatch ran 20
-fixed-seed dies at each of the five locked corners; the crossings ran the nominal die.
+from their schematics with estimated wire loads, and ladder_ctrl as its synthesised netlist of kit
+cells at transistor level, which is why signoff's own table says "on the schematic". model_gain
+and full_scale come from the Verilog-A model fitted at each corner, the logic rows from the RTL
+and the flow rows from the routed standard cells. Rows with mismatch ran 20 fixed-seed dies at
+each of the five locked corners; the crossings ran the nominal die. doc/datasheet.rst gives every
+row at every corner with its margin.
 
-| row | limit | tt | worst locked corner | worst crossing | status |
+| row | limit | tt | worst locked corner | worst crossing | source |
 |---|---|---|---|---|---|
-| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.109 dB (worst of 20 dies) | 0.127 dB, ss_hot die 6 | 0.100 dB, ff_hot_lowv | met, attenuator extracted |
-| step_error_100k (own row) | at most 0.3 dB | 0.100 dB (worst of 20 dies) | 0.121 dB, ff_cold die 9 | 0.113 dB, ss_cold_highv | met, attenuator extracted |
-| bandwidth_fast | at least 50 MHz | 66.2 MHz | 60.0 MHz, ss_hot | 51.1 MHz, ff_hot_highrc | met, attenuator extracted |
-| bandwidth_lp | at least 10 MHz | 27.4 MHz | 24.0 MHz, ss_hot | 19.5 MHz, ff_hot_highrc | met, attenuator extracted |
-| thd_fast | at most -50 dBc | -62.2 dBc | -54.9 dBc, ss_hot | -54.1 dBc, ff_hot_lowv | met, attenuator extracted |
-| thd_lp | at most -50 dBc | -63.7 dBc | -55.9 dBc, ss_hot | -55.8 dBc, ff_hot_lowv | met, attenuator extracted |
-| pm_buffer_fast | at least 55 deg | 66.1 deg | 62.2 deg, ss_cold | 61.1 deg, ss_cold_lowrc | met, attenuator extracted |
-| pm_buffer_lp | at least 55 deg | 70.8 deg | 69.8 deg, ss_hot | 67.3 deg, ss_cold_lowrc | met, attenuator extracted |
-| pm_cm_fast | at least 55 deg | 67.1 deg | 61.5 deg, ff_hot | 61.4 deg, ff_hot_lowv | met, attenuator extracted |
-| pm_cm_lp | at least 55 deg | 67.1 deg | 61.5 deg, ff_hot | 61.4 deg, ff_hot_lowv | met, attenuator extracted |
-| offset (trimmed, worse range) | at most 2 mV | 0.63 mV (worst of 20 dies) | 1.11 mV, ff_hot die 4 | 0.65 mV, ff_hot_highrc | met, attenuator extracted |
-| offset_fast_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.17 to 0.75 mV over all corners | | met, attenuator extracted |
-| offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.01 to 1.29 mV over all corners | | met, attenuator extracted |
-| supply_fast (1.0 Vpp, 0 dB) | at most 2.6 mA | 1.614 mA | tt only | 2.02 mA, ff_hot_highrc (printed) | met, attenuator extracted |
-| supply_lp (1.0 Vpp, 0 dB) | at most 0.8 mA | 0.717 mA | tt only | 0.87 mA, ff_hot_highrc (printed) | met at tt, attenuator extracted |
-| main_typical (1 MHz transient) | at most 0.3 dB | 0.061 dB | tt only | | met, attenuator extracted |
-| main | at most 0.3 dB | 0.061 dB | 0.088 dB, ss_hot | | met, attenuator extracted |
-| model_gain | at most 0.1 dB | | | | not built, pending |
-| logic and flow rows | | | | | not built, pending |
-| phase_spread (stretch) | at most 2 deg | 0.76 deg | 1.03 deg, ss_cold | | met, attenuator extracted |
-| noise (stretch) | at most 150 uVrms | 217 uVrms | 255 uVrms, ff_hot | | missed, attenuator extracted |
+| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.110 dB (worst of 20 dies) | 0.126 dB, ss_hot | 0.100 dB, ff_hot_lowv | att_core extracted |
+| step_error_100k (own row) | at most 0.3 dB | 0.100 dB (worst of 20 dies) | 0.121 dB, ff_cold | 0.113 dB, ss_cold_highv | att_core extracted |
+| bandwidth_fast | at least 50 MHz | 66.2 MHz | 60.0 MHz, ss_hot | 51.1 MHz, ff_hot_highrc | att_core extracted |
+| bandwidth_lp | at least 10 MHz | 27.4 MHz | 24.0 MHz, ss_hot | 19.5 MHz, ff_hot_highrc | att_core extracted |
+| thd_fast | at most -50 dBc | -62.2 dBc | -54.9 dBc, ss_hot | -54.1 dBc, ff_hot_lowv | att_core extracted |
+| thd_lp | at most -50 dBc | -63.7 dBc | -55.9 dBc, ss_hot | -55.8 dBc, ff_hot_lowv | att_core extracted |
+| pm_buffer_fast | at least 55 deg | 66.1 deg | 62.2 deg, ss_cold | 61.1 deg, ss_cold_lowrc | att_core extracted |
+| pm_buffer_lp | at least 55 deg | 70.8 deg | 69.8 deg, ss_hot | 67.3 deg, ss_cold_lowrc | att_core extracted |
+| pm_cm_fast | at least 55 deg | 67.1 deg | 61.5 deg, ff_hot | 61.4 deg, ff_hot_lowv | att_core extracted |
+| pm_cm_lp | at least 55 deg | 67.1 deg | 61.5 deg, ff_hot | 61.4 deg, ff_hot_lowv | att_core extracted |
+| offset (trimmed, worse range) | at most 2 mV | 0.48 mV (worst of 20 dies) | 0.97 mV, ff_cold | 0.65 mV, ff_hot_highrc | att_core extracted |
+| offset_fast_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -0.82 to 0.97 mV over all corners | | att_core extracted |
+| offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.32 to 1.15 mV over all corners | | att_core extracted |
+| supply_fast (1.0 Vpp, 0 dB, clock running) | at most 2.6 mA | 1.608 mA | tt only | 2.00 mA, ff_hot_highrc (printed) | att_core extracted |
+| supply_lp (1.0 Vpp, 0 dB, clock running) | at most 0.8 mA | 0.737 mA | tt only | 0.89 mA, ff_hot_highrc (printed) | att_core extracted |
+| main_typical (1 MHz transient through the registers) | at most 0.3 dB | 0.061 dB | tt only | | att_core extracted |
+| main | at most 0.3 dB | 0.061 dB | 0.089 dB, ss_hot | | att_core extracted |
+| model_gain | at most 0.1 dB | 0.038 dB | 0.049 dB, ss_hot | | model against att_core extracted |
+| full_scale (own row) | 0.966 to 1.035 Vpp | 1.0005 Vpp | 0.994 Vpp, ff_hot | | model |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | | | RTL |
+| flow_violations | 0 | 0 | | | routed cells |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.441 ns slow, 0.257 ns fast | | | routed cells |
+| phase_spread (stretch) | at most 2 deg | 0.76 deg | 1.03 deg, ss_cold | | att_core extracted |
+| noise (stretch) | at most 150 uVrms | 217 uVrms | 255 uVrms, ff_hot | | missed, att_core extracted |
 
 The same run printed these figures, which no row judges. Untrimmed, the worst step error of the
-20 dies is 0.108 dB at tt and 0.164 dB at ss_hot. In 18 of the 100 dies the trimmed figure at the
-die's corner is worse than the untrimmed one, 16 of them by at most 0.0015 dB and two (ff_cold
-dies 9 and 14) by 0.012 and 0.009 dB, because the code is chosen at 27 C and 1.8 V. Untrimmed,
-the worst offset is 3.1 mV at tt and 3.3 mV at ff_hot. Each state's step errors at 100 kHz,
-1 MHz and 10 MHz agree within 0.046 dB at tt and 0.056 dB everywhere. At 10 MHz Re(Zcm) lies
-between 0.28 and 0.46 Ohm and abs(Zcm) is at most 3.26 Ohm, in both ranges, at every corner and
-crossing. The buffer loop crosses over at 69 MHz (fast) and 20 MHz (low-power) at tt. After a
-code change the output deviates from its settled waveform by at most 138 mV at tt and 199 mV at
-ff_cold (glitch_mv of main, at the change from state 3 to 4). The supply figures at the crossings
-are printed, not judged: the specification states supply current at tt. The design notes
-(Layout of att_core, What extraction moved) compare these figures with the schematic's.
+20 dies is 0.108 dB at tt and 0.164 dB at ss_hot. In 17 of the 100 dies the trimmed figure at the
+die's corner is worse than the untrimmed one, by at most 0.0014 dB except at ff_cold, where two
+dies lose 0.0095 and 0.012 dB, because the code is chosen at 27 C and 1.8 V. Untrimmed, the worst offset is
+4.0 mV at tt and 4.2 mV at ff_cold. Each state's step errors at 100 kHz, 1 MHz and 10 MHz agree
+within 0.046 dB at tt and 0.056 dB everywhere. The buffer loop crosses over at 69 MHz (fast) and
+20 MHz (low-power) at tt. After a load the output deviates from its settled waveform by at most
+98 mV at tt and 152 mV at ff_cold (glitch_mv of main, at the change to state 4 or state 8). The
+supply figures at the crossings are printed, not judged: the specification states supply current
+at tt.
 
-`make mc` ran 200 dies of steps at ss_hot and of offset at ff_hot on the schematic, before the
-attenuator was drawn (design notes, Monte Carlo): every die met both rows. It has not been run on
-the extracted attenuator.
+`make mc-offset` ran 200 dies of offset at ff_hot on the extracted attenuator (`signoff sim`,
+2026-12-24, on the tree of commit 2e138ff): every die met the row, the worst at 1.30 mV, and the
+mean plus and minus three sigma lie within -0.83 to 0.75 mV (fast) and -0.43 to 1.27 mV
+(low-power). `make mc-steps` ran 200 dies of steps at ss_hot on the same tree: every die met
+step_error and step_error_100k, the worst at 0.140 dB (10 MHz) and 0.120 dB (100 kHz).
 
-Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI
-prints. Direct Newton still fails at every operating point of the whole circuit (review finding
+Rows that are not met are listed in `signoff/pending`, which CI prints: the stretch noise row, and
+direct Newton, which still fails at every operating point of the whole circuit (review finding
 D7, pending row convergence_d7); the configurations find each one by source stepping.
 
 ## Layout
@@ -140,28 +146,23 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 ## Set-up and use
 
-The tools come with the chip image (ngspice, xschem, Magic, signoff, tclsh and the sky130A kit under
+The tools come with the chip image (ngspice, xschem, Magic, OpenVAF, Yosys, Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, signoff, tclsh and the sky130A kit under
 `$PDK_ROOT`). On a fresh machine:
 
 ```
-make main       # netlists from xschem, att_core drawn and extracted, then the main bench at the typical corner
-.ci/run         # installs what CI needs, then make test: netlists, layout, extraction, synthesis check, unit tests, signoff run
+make main       # netlists, att_core drawn and extracted, the model and ladder_ctrl's netlist, then the main bench at tt
+.ci/run         # installs what CI needs, then make test: everything built from source, unit tests, signoff run
 ```
 
 `make test` is the test command. On a clean clone with an empty HOME, on 8 cores on 2026-12-24
-(`/usr/bin/time -v`, user plus system), `.ci/run` took 20 min 8 s and 153.2 CPU minutes at commit
-9067dc6 (attenuator on the schematic), 25 min 25 s and 184.8 CPU minutes at commit 1244a0f
-(attenuator extracted, gmin stepping; one-off ngspice runs shared the machine, which lengthened
-its wall time but not its CPU minutes), 14 min 9 s and 105.2 CPU minutes
-at commit 792a5ac (source stepping), and 14 min 17 s and 106.8 CPU minutes at commit db26b8a, the
-run that the results above come from; only documents and a refactor of the layout script, which
-draws the same cell (every .mag file equal but for timestamps), follow it. The same clean-clone
-run on commit 003eced, which holds those, took 14 min 35 s and 107.2 CPU minutes with the same
-verdicts. In the run on db26b8a
-signoff/att_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/maat_ladder.toml
-SIGNOFF OPEN, with the model, logic and flow rows open. At 107 CPU minutes a 2-core machine needs
-about 54 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis
-output, which is committed and must equal a fresh run.
+(`/usr/bin/time -v`, user plus system), `.ci/run` took 22 min 39 s and 145.5 CPU minutes at
+commit 2e138ff, the run that the results above come from, with the model, the logic, the flow and
+ladder_ctrl at transistor level in main and supply. Earlier runs took 14 min 35 s and 107.2 CPU
+minutes (commit 003eced, before the model and the logic) and 25 min 25 s and 184.8 CPU minutes
+(commit 1244a0f, gmin stepping). At 146 CPU minutes a 2-core machine needs about 73 minutes,
+within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis output, which is
+committed and must equal a fresh run.
 
 | path | contents |
 |---|---|
@@ -176,5 +177,7 @@ output, which is committed and must equal a fresh run.
 | signoff/ | sign-off configurations (maat_ladder.toml, att_core.toml for the drawn attenuator), corners where passives move against transistors (crossings.toml), locked limits and the pending list |
 | doc/ | datasheet, its plots and the scripts that make them, design review table and design notes |
 
-`make mc` runs 200 dies of steps and offset at their worst corners (outside CI, about three hours on
-8 cores).
+Outside CI, `make mc` runs 200 dies of steps and offset at their worst corners, `make sweeps` the
+model's gain and phase of every state in both ranges at every corner (build/sweeps), and `make
+plots` the datasheet's plots from a whole run, the sweeps and `make mc-offset` (it installs
+matplotlib from PyPI into a virtual environment under build/).
