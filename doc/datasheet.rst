@@ -7,9 +7,9 @@ non-inverting class-AB buffer with a gain of 16/7, which drives the ADC with 1.0
 0.9 V into 2 pF. A class-AB flipped voltage follower holds the common-mode node to which every
 shunt arm and the termination return, and the preceding stage takes its common mode from the same
 node. The attenuation, range and trim codes are loaded into registers (ladder_ctrl), which pass
-every change of attenuation through the OR of the old and the new code. Each bit is one series/shunt cell
-of res_high_po units and nfet_01v8_lvt switches, with gate resistors that give both switches of a
-bit one time constant.
+every change of attenuation through the OR of the old and the new code. Each bit is one
+series/shunt cell of res_high_po units and nfet_01v8_lvt switches, with gate resistors that give
+both switches of a bit one time constant.
 
 Every figure below names the run that made it and says where it comes from: the transistor
 circuit with att_core extracted from its drawn layout (capacitance only) and the buffer, cm driver,
@@ -103,12 +103,13 @@ for two clocks and then the new code, so a transition never passes through less 
 either end. Two clocks (20 ns) cover five time constants of the slowest gate network, about
 2.5 ns at ss_cold. lp, tos and t8 change on the load edge itself.
 
-The clock must run from one rising edge before the load edge until three rising edges after it;
-it can be stopped otherwise, which keeps clock spurs out of the baseband while the gain holds. A
-load during the hold restarts it from the current code. rst_n low gives a = 15, lp = 1, tos = 16
+A load needs the load edge and at least two more rising clk edges, the second of which applies
+the new code. Between loads the clock can be stopped, which keeps clock spurs out of the baseband
+while the gain holds. The main bench clocks in bursts of two edges before each load edge and four
+after it. A load of another code during the hold restarts the hold from the current code. rst_n low gives a = 15, lp = 1, tos = 16
 and t8 = 4 at once (the highest attenuation in the low-power range, with both trims at their
 middle). rst_n is asynchronous when it falls and must be released in step with clk, because
-ladder_ctrl has no reset synchroniser; the flow times its release as a synchronous input.
+ladder_ctrl has no reset synchroniser. The flow times its release as a synchronous input.
 
 .. list-table::
    :header-rows: 1

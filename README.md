@@ -36,7 +36,7 @@ designed for it.
 | out | output | ADC input, 2 pF |
 | vocm | input | 0.9 V common-mode reference from the ADC |
 | ibias | input | 10 uA, sunk by a diode nfet |
-| clk | input | register clock, 10 ns, needed only around a load |
+| clk | input | register clock, 10 ns, needed only for a load and the two edges after it |
 | rst_n | input | asynchronous reset, low active, released in step with clk |
 | ld | input | loads the four codes on the rising clk edge |
 | a3..a0 | input | 8, 4, 2 and 1 dB bits, 1 = attenuate |
@@ -158,11 +158,14 @@ make main       # netlists, att_core drawn and extracted, the model and ladder_c
 `make test` is the test command. On a clean clone with an empty HOME, on 8 cores on 2026-12-24
 (`/usr/bin/time -v`, user plus system), `.ci/run` took 22 min 39 s and 145.5 CPU minutes at
 commit 2e138ff, the run that the results above come from, with the model, the logic, the flow and
-ladder_ctrl at transistor level in main and supply. Earlier runs took 14 min 35 s and 107.2 CPU
-minutes (commit 003eced, before the model and the logic) and 25 min 25 s and 184.8 CPU minutes
-(commit 1244a0f, gmin stepping). At 146 CPU minutes a 2-core machine needs about 73 minutes,
-within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis output, which is
-committed and must equal a fresh run.
+ladder_ctrl at transistor level in main and supply. The same run on commit 86855ad, which changes
+only documents, the plot and sweep scripts and one test input, took 24 min 28 s and 155.6 CPU
+minutes, with the same verdicts and every figure of maat_ladder.toml and crossings.toml equal but
+main at tt (0.0609625 against 0.0609496 dB). Earlier runs took 14 min 35 s and 107.2 CPU minutes
+(commit 003eced, before the model and the logic) and 25 min 25 s and 184.8 CPU minutes (commit
+1244a0f, gmin stepping). At 156 CPU minutes a 2-core machine needs about 78 minutes, within CI's
+120-minute limit. `make synth` rewrites the attenuator synthesis output, which is committed and
+must equal a fresh run.
 
 | path | contents |
 |---|---|
