@@ -209,11 +209,7 @@ proc bits {value width} {
 # seen late in that clock, the code before its edge and whether the edge started or extended a
 # transition.
 proc reference {program hold reset_code} {
-    lassign $reset_code reset_a reset_lp reset_tos reset_t8
-    set a $reset_a
-    set lp $reset_lp
-    set tos $reset_tos
-    set t8 $reset_t8
+    lassign $reset_code a lp tos t8
     set target $a
     set left 0
     set rst_before 0
@@ -225,10 +221,7 @@ proc reference {program hold reset_code} {
         set was_pending [expr {$left > 0}]
         set event none
         if {!$rst_before} {
-            set a $reset_a
-            set lp $reset_lp
-            set tos $reset_tos
-            set t8 $reset_t8
+            lassign $reset_code a lp tos t8
             set target $a
             set left 0
             set event reset
@@ -249,10 +242,7 @@ proc reference {program hold reset_code} {
             }
         }
         if {!$rst_n} {
-            set a $reset_a
-            set lp $reset_lp
-            set tos $reset_tos
-            set t8 $reset_t8
+            lassign $reset_code a lp tos t8
             set target $a
             set left 0
             set event reset

@@ -212,20 +212,7 @@ if {[catch {ngspice $work whole $deck} output]} {
 set whole [read_table $output high {0 1} $states]
 
 set deck "* maat-ladder model at $env(SIGNOFF_CORNER)
-.control
-pre_osdi $osdi
-.endc
-.include [file join $work maat_ladder_model.spice]
-$code_pins
-.param vdd=$env(SIGNOFF_VDD) vocm=$vocm
-Vdd vdd 0 {vdd}
-Vocm vocmsrc 0 {vocm}
-Rocm vocmsrc vocm 10
-Vsig sig 0 dc 0 ac 1
-.include $root/benches/prestage.spice
-Xpre cm port sig prestage
-Nladder port cm out vocm a0 a1 a2 a3 lp vdd 0 mladder
-Cadc out 0 2p
+[model_circuit $root $osdi [file join $work maat_ladder_model.spice] $env(SIGNOFF_VDD) $vocm]
 $sweep_control"
 if {[catch {ngspice $work model $deck} output]} {
     puts stderr $output

@@ -149,3 +149,22 @@ proc read_sweep {path} {
     }
     return [list $frequencies $values]
 }
+
+# the model in its harness: preceding stage, code pins, vocm and the ADC load
+proc model_circuit {root osdi card vdd vocm} {
+    return ".control
+pre_osdi $osdi
+.endc
+.include $card
+.include $root/benches/code_pins.spice
+.param vdd=$vdd vocm=$vocm
+Vdd vdd 0 {vdd}
+Vocm vocmsrc 0 {vocm}
+Rocm vocmsrc vocm 10
+Vsig sig 0 dc 0 ac 1
+.include $root/benches/prestage.spice
+Xpre cm port sig prestage
+Nladder port cm out vocm a0 a1 a2 a3 lp vdd 0 mladder
+Cadc out 0 2p"
+}
+

@@ -34,20 +34,7 @@ foreach corner $corners {
     }
 
     set deck "* maat-ladder model sweep at $corner
-.control
-pre_osdi [file join $root build maat_ladder.osdi]
-.endc
-.include $card
-.include $root/benches/code_pins.spice
-.param vdd=$vdd vocm=0.9
-Vdd vdd 0 {vdd}
-Vocm vocmsrc 0 {vocm}
-Rocm vocmsrc vocm 10
-Vsig sig 0 dc 0 ac 1
-.include $root/benches/prestage.spice
-Xpre cm port sig prestage
-Nladder port cm out vocm a0 a1 a2 a3 lp vdd 0 mladder
-Cadc out 0 2p
+[model_circuit $root [file join $root build maat_ladder.osdi] $card $vdd 0.9]
 .control
 set num_threads=1
 set wr_singlescale
