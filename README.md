@@ -161,7 +161,9 @@ commit 2e138ff, the run that the results above come from, with the model, the lo
 ladder_ctrl at transistor level in main and supply. The same run on commit 86855ad, which changes
 only documents, the plot and sweep scripts and one test input, took 24 min 28 s and 155.6 CPU
 minutes, with the same verdicts and every figure of maat_ladder.toml and crossings.toml equal but
-main at tt (0.0609625 against 0.0609496 dB). Earlier runs took 14 min 35 s and 107.2 CPU minutes
+main at tt (0.0609625 against 0.0609496 dB). On commit 1462276, which writes the model's harness
+once for the model bench and the sweeps, it took 23 min 33 s and 155.5 CPU minutes, with the same
+verdicts and every figure equal to the run on 2e138ff. Earlier runs took 14 min 35 s and 107.2 CPU minutes
 (commit 003eced, before the model and the logic) and 25 min 25 s and 184.8 CPU minutes (commit
 1244a0f, gmin stepping). At 156 CPU minutes a 2-core machine needs about 78 minutes, within CI's
 120-minute limit. `make synth` rewrites the attenuator synthesis output, which is committed and
