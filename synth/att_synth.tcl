@@ -5,6 +5,7 @@
 namespace eval att {
     variable bits {1 2 4 8}
     variable switchNames {shunt1 shunt2 series4 shunt4 series8 shunt8 trim0 trim1 trim2}
+    variable wireNames {rs r1_1 r2_1 r1_2 r2_2 r1_4 r2_4 series4 r1_8 r2_8 series8 rt}
     variable trimWeight {1 2 4}
     variable trimStep 0.05
     variable trimNominal 4
@@ -67,7 +68,14 @@ proc att::shunt_arm {design bit code} {
         }
         set r2 [expr {1.0 / $conductance}]
     }
-    expr {$r2 + $switch}
+    expr {$r2 + [wire $design r2_$bit] + $switch}
+}
+
+# drawn wiring that does not scale with the units, in series with the poly of an arm; r1 wiring
+# stands in each of the two series arms of its bit
+proc att::wire {design name} {
+    if {[dict exists $design wire $name]} { return [dict get $design wire $name] }
+    return 0.0
 }
 
 # elements of the ladder from input port to term in one state, as {series R} and {shunt R}
@@ -76,16 +84,17 @@ proc att::ladder_elements {design state code} {
     set elements {}
     foreach bit [dict get $design order] {
         set index [lsearch -exact $bits $bit]
-        set r1 [dict get $design r1 $bit]
+        set r1 [expr {[dict get $design r1 $bit] + [wire $design r1_$bit]}]
         if {($state >> $index) & 1} {
             lappend elements [list series $r1] [list shunt [shunt_arm $design $bit $code]] [list series $r1]
         } elseif {[dict exists $design switch series$bit]} {
-            lappend elements [list series [par [expr {2.0 * $r1}] [dict get $design switch series$bit]]]
+            set switch [expr {[dict get $design switch series$bit] + [wire $design series$bit]}]
+            lappend elements [list series [par [expr {2.0 * $r1}] $switch]]
         } else {
             lappend elements [list series [expr {2.0 * $r1}]]
         }
     }
-    lappend elements [list shunt [dict get $design rt]]
+    lappend elements [list shunt [expr {[dict get $design rt] + [wire $design rt]}]]
 }
 
 # V(term) / V(source). Every shunt and the termination return to cm, which has zcm to ground,
@@ -103,7 +112,7 @@ proc att::cascade_gain {design state {code 4}} {
         }
     }
     set zcm [dict get $design zcm]
-    set loop [expr {[dict get $design rsource] + [dict get $design rs] + $impedance + $zcm}]
+    set loop [expr {[dict get $design rsource] + [dict get $design rs] + [wire $design rs] + $impedance + $zcm}]
     expr {($zcm + $transfer * $impedance) / $loop}
 }
 
@@ -221,7 +230,8 @@ proc att::fit {design} {
     set vector {}
     foreach bit $bits {
         lassign [matched_tee 1000.0 $bit] r1 r2
-        set r2 [expr {$r2 - [dict get $design switch shunt$bit]}]
+        set r1 [expr {$r1 - [wire $design r1_$bit]}]
+        set r2 [expr {$r2 - [dict get $design switch shunt$bit] - [wire $design r2_$bit]}]
         lappend vector [expr {log($r1)}] [expr {log($r2)}]
     }
     foreach {power scale iterations} {2 0.1 1500 8 0.03 1500 max 0.03 1000 max 0.01 1000 max 0.03 1000 max 0.003 1000} {
@@ -427,6 +437,7 @@ proc att::parse_order {text} {
 
 proc att::set_input {inputs key values} {
     variable switchNames
+    variable wireNames
     switch -- $key {
         unit - source - cm - loss {
             if {[llength $values] != 1} { error "$key takes one value, got \"$values\"" }
@@ -445,6 +456,16 @@ proc att::set_input {inputs key values} {
             lassign $values name value
             if {$name ni $switchNames} { error "unknown switch \"$name\", expected one of $switchNames" }
             dict set inputs switch $name [parse_number "switch $name" $value]
+        }
+        wire {
+            if {[llength $values] != 2} { error "wire takes an arm and a resistance, got \"$values\"" }
+            lassign $values name value
+            if {$name ni $wireNames} { error "unknown wire \"$name\", expected one of $wireNames" }
+            if {[string is double -strict $value] && $value == 0} {
+                dict set inputs wire $name 0.0
+            } else {
+                dict set inputs wire $name [parse_number "wire $name" $value]
+            }
         }
         default {
             error "unknown input \"$key\""
@@ -474,16 +495,16 @@ proc att::read_input_file {inputs path} {
 
 proc att::parse_arguments {arguments} {
     variable switchNames
-    set inputs [dict create source 50.0 cm 0.5 loss 1.15 switch {}]
+    set inputs [dict create source 50.0 cm 0.5 loss 1.15 switch {} wire {}]
     if {[llength $arguments] % 2} { error "options come in pairs, got \"$arguments\"" }
     foreach {option value} $arguments {
         switch -- $option {
             -input { set inputs [read_input_file $inputs $value] }
             -unit - -source - -cm - -loss - -order { set inputs [set_input $inputs [string range $option 1 end] [list $value]] }
-            -switch {
+            -switch - -wire {
                 set pair [split $value =]
-                if {[llength $pair] != 2} { error "-switch takes name=ohms, got \"$value\"" }
-                set inputs [set_input $inputs switch $pair]
+                if {[llength $pair] != 2} { error "$option takes name=ohms, got \"$value\"" }
+                set inputs [set_input $inputs [string range $option 1 end] $pair]
             }
             default { error "unknown option \"$option\"" }
         }
@@ -501,7 +522,7 @@ proc att::new_design {inputs} {
     set half [expr {[dict get $inputs unit] / 2.0}]
     dict create order [dict get $inputs order] rsource [dict get $inputs source] \
         rs $half rt $half zcm [dict get $inputs cm] loss [dict get $inputs loss] switch [dict get $inputs switch] \
-        r1 {} r2 {} trim {}
+        wire [dict get $inputs wire] r1 {} r2 {} trim {}
 }
 
 # report
@@ -540,9 +561,12 @@ proc att::report {inputs} {
     foreach name $switchNames {
         lappend lines [format "  switch %-8s %9.3f Ohm" $name [dict get $inputs switch $name]]
     }
+    dict for {name value} [dict get $inputs wire] {
+        lappend lines [format "  wire %-10s %9.3f Ohm" $name $value]
+    }
 
     set design [fit [new_design $inputs]]
-    lappend lines "" "continuous fit, whole 8 dB arm above its switch"
+    lappend lines "" "continuous fit, poly only, whole 8 dB arm above its switch"
     foreach bit $bits {
         lappend lines [format "  %d dB bit  R1 %9.3f  R2 %9.3f Ohm" $bit [dict get $design r1 $bit] [dict get $design r2 $bit]]
     }
@@ -578,11 +602,11 @@ proc att::report {inputs} {
     }
     lappend lines "  best code $code"
 
-    lappend lines "" "single bits between 1 kOhm ports, quantised values, with switches"
+    lappend lines "" "single bits between 1 kOhm ports, quantised values, with switches and wiring"
     foreach bit $bits {
-        set r1 [dict get $design r1 $bit]
+        set r1 [expr {[dict get $design r1 $bit] + [wire $design r1_$bit]}]
         set arm [expr {[shunt_arm $design $bit $code] - [dict get $design switch shunt$bit]}]
-        set series [expr {[dict exists $design switch series$bit] ? [dict get $design switch series$bit] : "none"}]
+        set series [expr {[dict exists $design switch series$bit] ? [dict get $design switch series$bit] + [wire $design series$bit] : "none"}]
         set shunt [dict get $design switch shunt$bit]
         lappend lines [format "  %d dB bit  S21 through %8.4f dB  attenuating %8.4f dB  relative %7.4f dB" $bit \
             [db [tee_s21 1000.0 $r1 $arm $series $shunt 0]] [db [tee_s21 1000.0 $r1 $arm $series $shunt 1]] \

@@ -17,6 +17,16 @@ customMatch near {apply {{expected actual} {
     expr {abs($actual - $value) <= $tolerance}
 }}}
 
+# the first half of the list must equal the second half
+customMatch apply {apply {{expected actual} {
+    set half [expr {[llength $actual] / 2}]
+    if {$half == 0 || 2 * $half != [llength $actual]} { return 0 }
+    foreach got [lrange $actual 0 $half-1] value [lrange $actual $half end] {
+        if {abs($got - $value) > 1e-12} { return 0 }
+    }
+    return 1
+}}}
+
 # expected is a list of values followed by the tolerance
 customMatch nearList {apply {{expected actual} {
     set tolerance [lindex $expected end]
@@ -84,6 +94,29 @@ test cascade_order {an 8 dB bit placed after a mismatched 1 dB bit still sums by
         {shunt1 0.0 series8 0.0 shunt8 0.0}]
     expr {[att::cascade_gain $design 0] * 2200.0 / 1000.0}
 } -match near -result {1.0 1e-12}
+
+test wire_by_hand {wiring in the series arms, the shunt arm and Rt of one bit, solved by hand} -body {
+    # through: 1000 / (2200 + 2 x 5 + 3); attenuating: arms of 105, shunt 1010, termination 1003
+    set design [ideal_design {1} {1 100.0} {1 1000.0} {shunt1 0.0}]
+    dict set design wire {r1_1 5.0 r2_1 10.0 rt 3.0 rs 0.0}
+    set shunt [expr {1010.0 * 1108.0 / 2118.0}]
+    list [att::cascade_gain $design 0] [att::cascade_gain $design 1] \
+        [expr {1003.0 / 2213.0}] [expr {$shunt / (1105.0 + $shunt) * 1003.0 / 1108.0}]
+} -match apply -result {}
+
+test wire_series_switch {wiring in series with a series switch adds to the switch} -body {
+    lassign [att::matched_tee 1000.0 4] r1 r2
+    set wired [ideal_design {4} [dict create 4 $r1] [dict create 4 $r2] {series4 2.0 shunt4 0.0}]
+    dict set wired wire series4 3.0
+    set plain [ideal_design {4} [dict create 4 $r1] [dict create 4 $r2] {series4 5.0 shunt4 0.0}]
+    expr {[att::cascade_gain $wired 0] - [att::cascade_gain $plain 0]}
+} -match near -result {0.0 1e-15}
+
+test wire_source {wiring of Rs adds to the source side of the loop} -body {
+    set design [ideal_design {} {} {} {}]
+    dict set design wire rs 20.0
+    att::cascade_gain $design 0
+} -match near -result [list [expr {1000.0 / 2020.0}] 1e-12]
 
 test step_errors_ideal {ideal matched 4-bit cascade has no step error} -body {
     set r1 {}
@@ -193,6 +226,19 @@ test input_negative_number {a negative resistance fails} -body {
 test input_garbled_order {a bit order with a repeated bit fails} -body {
     att::parse_arguments [lreplace $good 3 3 1,4,4,2]
 } -returnCodes error -match glob -result {bit order must name each of 1 2 4 8 once*}
+
+test input_wire {wiring of an arm parses, zero included} -body {
+    set inputs [att::parse_arguments [concat $good -wire r1_2=1.5 -wire rt=0]]
+    list [dict get $inputs wire r1_2] [dict get $inputs wire rt]
+} -result {1.5 0.0}
+
+test input_wire_unknown {wiring of an arm that does not exist fails} -body {
+    att::parse_arguments [concat $good -wire r3_1=1.5]
+} -returnCodes error -match glob -result {unknown wire "r3_1"*}
+
+test input_wire_negative {negative wiring fails} -body {
+    att::parse_arguments [concat $good -wire r2_8=-1]
+} -returnCodes error -match glob -result {wire r2_8 must be a positive number*}
 
 test input_file_garbled {a garbled line in an input file fails with its line number} -setup {
     set path [makeFile "unit 2000\norder 1 4 8 2\nswitch shunt1\n" garbled.in]
