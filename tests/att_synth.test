@@ -196,6 +196,24 @@ test unit_network_value {a network's value is unit times n + sum of 1/p} -body {
     lindex $best 0
 } -match near -result {0.75 1e-12}
 
+test unit_network_unreachable {a value below one full group has no network} -body {
+    att::candidates 20.0 2000.0 70 0.005
+} -result {}
+
+test fit_group_limit {a series arm past one group is charged the units beyond 0.98 of the limit} -body {
+    set r1 {1 25.0 2 400.0 4 400.0 8 400.0}
+    set r2 {1 1e6 2 1e6 4 1e6 8 1e6}
+    set design [ideal_design {1 4 8 2} $r1 $r2 {series1 0.0 series2 0.0 shunt1 0.0 shunt2 0.0 series4 0.0
+        shunt4 0.0 series8 0.0 shunt8 0.0 trim0 100.0 trim1 100.0 trim2 100.0}]
+    set vector {}
+    foreach bit {1 2 4 8} { lappend vector [expr {log([dict get $r1 $bit])}] [expr {log([dict get $r2 $bit])}] }
+    set charged [att::fit_cost $design max $vector]
+    set att::groupLimit 1000
+    set free [att::fit_cost $design max $vector]
+    set att::groupLimit 70
+    expr {$charged - $free}
+} -match near -result {11.4 1e-9}
+
 # input
 
 set good {-unit 2000 -order 1,4,8,2 -switch shunt1=30 -switch shunt2=16 -switch series4=1.4
