@@ -732,3 +732,85 @@ The patch of the Miller capacitor fault was written against the buffer's first d
 longer applied once the buffer was redrawn. It was written again against the new sheet, with
 the same slip (Ccp 1.7 um wide in place of 17 um).
 
+
+Synthesis with fixed wiring
+---------------------------
+
+The wiring from an arm's last unit to its switch or port does not scale with the unit count, so
+it is entered in the synthesis input (``wire ARM OHMS``) and added in series with that arm's poly:
+r1 of each bit, r2 with its shunt switch, the series switches of the 4 and 8 dB bits, Rs and Rt.
+The fit then places the poly so that the arm with its wiring has the value the ladder needs, and
+the nominal die needs no more trim than with ideal wiring.
+
+The series arms of the 1 and 2 dB bits are 30 to 80 Ohm, built from one group of up to 70
+parallel units. Entered wiring moves the fit along the nearly free split of series resistance
+between these two bits (the worst error barely depends on it), and a trial with 2 Ohm on every
+arm put r1 of the 2 dB bit below one group of 70 units. No network reached it and the quantised
+design erred by 0.10 dB. The fit now charges 1 dB for each unit past 98% of one group, and fails
+with a plain error when no network is in reach.
+
+A series of trials with the same wiring on all twelve arms (``tclsh synth/att_synth.tcl`` on a
+copy of the input, run on commit b99be5b) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - wiring per arm
+     - continuous fit, worst step error
+     - units
+     - quantised, code 4, worst step error
+   * - 0 Ohm
+     - 0.057 dB
+     - 430
+     - 0.058 dB
+   * - 2 Ohm
+     - 0.098 dB
+     - 506
+     - 0.103 dB
+   * - 4 Ohm
+     - 0.057 dB
+     - 419
+     - 0.059 dB
+   * - 5 Ohm
+     - 0.057 dB
+     - 354
+     - 0.065 dB
+
+At 2 Ohm the continuous fit itself stops in a poorer minimum, so the limit on a group is not the
+only hazard. Repeating the last stage of the fit from its own result until it no longer improves
+reaches 0.057 dB at 2 Ohm as well, but at 0 Ohm it moves the quantised design to 407 units and
+0.062 dB with code 5, so it is kept out of the script unless the drawn wiring lands the fit in
+such a minimum. The synthesis output prints the continuous figure beside the quantised one, and
+a continuous figure above 0.06 dB marks the case.
+
+CPU budget of the work beyond the specification
+-----------------------------------------------
+
+The README's clean-clone runs of the signed code took 145.5 to 155.6 CPU minutes, so 156 CPU
+minutes is the base and about 44 remain under the 200-minute bound for everything added beyond
+the specification. Each addition is estimated before it goes into CI and measured afterwards in
+the README's run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - addition
+     - estimate
+     - basis
+   * - att_core signed on the RC extraction in place of the capacitance-only one
+     - 1 to 2 CPU minutes more
+     - ``signoff run signoff/att_core.toml`` on the first drawing took 48 CPU seconds (18 s of
+       wall time, run on commit db4437b), 10 s of it in five corners of the cell's own bench; the
+       RC netlist adds a resistor for each wire segment
+   * - the metal check of the drawn cell and the wiring tests
+     - under 0.5 CPU minutes
+     - one read of the GDS by KLayout's Python module, and the wiring report on small cases
+   * - the model with every state, its limits, noise and current
+     - about 5 CPU minutes (1 minute at each of five corners)
+     - the model bench already simulates the 16 states of att_core at each corner; the per-state
+       fit adds AC sweeps of the attenuator, a dc transfer, a noise run and an operating point
+       of the buffer for each range
+
+With these, CI is expected at about 164 CPU minutes, which leaves about 36 for the modes and
+operating conditions (four condition corners, power-down and wake-up transients, the model's
+transition fits) and the four leaves to be drawn.
