@@ -5,7 +5,7 @@ set root [pwd]
 source [file join $root benches model_fit.tcl]
 source [file join $root benches run_deck.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VOCM} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VOCM SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         puts stderr "$name is not set"
         exit 1
@@ -20,11 +20,28 @@ if {![file exists $osdi]} {
 
 set states {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set ranges {fast lp}
+set fit_frequency 10e6
+set noise_band {1e3 50e6}
 set head "* model bench at $env(SIGNOFF_CORNER)\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)"
 set code_pins ".include $root/benches/code_pins.spice"
 
-# buffer alone: closed-loop gain, pole pair, offset and input capacitance, both ranges
+proc mhz {frequency} {
+    return [format %.1f [expr {$frequency/1e6}]]
+}
+
+proc zero_text {tz} {
+    if {$tz == 0} {
+        return none
+    }
+    set text "[mhz [expr {1/(2*acos(-1)*abs($tz))}]] MHz"
+    return [expr {$tz < 0 ? "$text right half-plane" : $text}]
+}
+
+# buffer alone: closed-loop gain and response, offset, input capacitance and dc transfer, both ranges;
+# every point of the dc sweep falls back to source stepping (as every operating point does), so the
+# sweep takes 46 points, enough for a cubic over the swing
 set cm_nominal [expr {$env(SIGNOFF_VOCM)*7.0/16.0}]
+set sweep_top [expr {$env(SIGNOFF_VDD)/2.0}]
 set deck "$head
 $code_pins
 Vdd vdd 0 {vdd}
@@ -48,19 +65,18 @@ foreach range 0 1
   echo \"out_dc_\$range = \$&out_dc\"
   ac dec 40 100k 1g
   let mag = vdb(out)
-  let response = mag(v(out))
-  let gain = response\[0\]
+  let gain = mag(v(out))\[0\]
   echo \"gain_\$range = \$&gain\"
-  if \$range = 0
-    wrdata $work/sweep_0.txt mag
-  else
-    wrdata $work/sweep_1.txt mag
-  end
-  ac lin 1 10meg 10meg
-  let mag10 = vdb(out)
-  let cin = -imag(i(vin))/(2*pi*1e7)
-  echo \"mag10_\$range = \$&mag10\"
+  wrdata $work/buffer_{\$range}.txt mag
+  ac lin 1 $fit_frequency $fit_frequency
+  let h_re = real(v(out))
+  let h_im = imag(v(out))
+  let cin = -imag(i(vin))/(2*pi*$fit_frequency)
+  echo \"h_re_\$range = \$&h_re\"
+  echo \"h_im_\$range = \$&h_im\"
   echo \"cin_\$range = \$&cin\"
+  dc vin 0 $sweep_top [expr {$sweep_top/45.0}]
+  wrdata $work/transfer_{\$range}.txt v(out)
 end
 .endc
 .end"
@@ -68,9 +84,10 @@ if {[catch {ngspice $work buffer $deck} output]} {
     puts stderr $output
     exit 1
 }
-set buffer [read_figures $output {out_dc_0 gain_0 mag10_0 cin_0 out_dc_1 gain_1 mag10_1 cin_1}]
+set buffer [read_figures $output {out_dc_0 gain_0 h_re_0 h_im_0 cin_0 out_dc_1 gain_1 h_re_1 h_im_1 cin_1}]
 
-# attenuator with the transistor cm driver, term loaded by the buffer's input
+# attenuator with the transistor cm driver, term loaded by the buffer's input; taken from v(port)
+# to ground, so the cm driver's own impedance is carried in the state's response and its input
 set deck "$head
 .include $root/benches/prestage.spice
 $code_pins
@@ -89,7 +106,9 @@ Cin term 0 {cin}
 Izcm 0 cm dc 0 ac {izcm}
 .control
 set num_threads=1
-set wr_singlescale
+op
+let cm_dc = v(cm)
+echo \"cm_dc = \$&cm_dc\"
 foreach range 0 1
   alterparam lp = \$range
   if \$range = 0
@@ -100,27 +119,19 @@ foreach range 0 1
   foreach st 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam state = \$st
     reset
-    ac dec 1 100k 10meg
-    let ratio = mag(v(term)/(v(port) - v(cm)))
-    let low = ratio\[0\]
-    let high = ratio\[2\]
+    ac dec 1 100k $fit_frequency
+    let ratio = v(term)/v(port)
+    let admittance = i(vmeas)/v(port)
+    let low = real(ratio\[0\])
+    let high_re = real(ratio\[2\])
+    let high_im = imag(ratio\[2\])
+    let y_re = real(admittance\[2\])
+    let y_im = imag(admittance\[2\])
     echo \"low \$range \$st \$&low\"
-    echo \"high \$range \$st \$&high\"
-    if \$st = 0
-      let rin = mag((v(port) - v(cm))/i(vmeas))
-      let rin_low = rin\[0\]
-      echo \"rin_\$range = \$&rin_low\"
-      op
-      let cm_dc = v(cm)
-      echo \"cm_dc_\$range = \$&cm_dc\"
-      ac dec 40 100k 1g
-      let att_db = vdb(term) - db(v(port) - v(cm))
-      if \$range = 0
-        wrdata $work/attenuator_0.txt att_db
-      else
-        wrdata $work/attenuator_1.txt att_db
-      end
-    end
+    echo \"high_re \$range \$st \$&high_re\"
+    echo \"high_im \$range \$st \$&high_im\"
+    echo \"y_re \$range \$st \$&y_re\"
+    echo \"y_im \$range \$st \$&y_im\"
   end
 end
 alterparam izcm = 1
@@ -136,65 +147,45 @@ if {[catch {ngspice $work attenuator $deck} output]} {
     puts stderr $output
     exit 1
 }
-set attenuator [read_figures $output {rin_0 cm_dc_0 rin_1 cm_dc_1 zcm}]
-set low [read_table $output low {0 1} $states]
-set high [read_table $output high {0 1} $states]
-
-# parameters: state gains at 100 kHz, and a pole pair for each range through the corner and the
-# 10 MHz magnitude of the attenuator and buffer in state 0
-set vocm $env(SIGNOFF_VOCM)
-set gain_dc [dict get $buffer gain_0]
-set parameters [list r_in [dict get $attenuator rin_0] \
-    cm_ratio [expr {[dict get $attenuator cm_dc_0]/$vocm}] \
-    r_cm [expr {max(1e-3, [dict get $attenuator zcm])}] gain_dc $gain_dc]
-foreach range {0 1} name $ranges {
-    set gain [dict get $buffer gain_$range]
-    lappend parameters vos_$name [expr {[dict get $buffer out_dc_$range]/$gain - $cm_nominal}]
-    foreach state $states {
-        lappend parameters gain_${name}_$state [expr {[dict get $low "$range $state"]*$gain}]
-    }
-    lassign [read_sweep [file join $work sweep_$range.txt]] frequencies buffer_db
-    lassign [read_sweep [file join $work attenuator_$range.txt]] attenuator_frequencies attenuator_db
-    if {$frequencies ne $attenuator_frequencies} {
-        error "buffer and attenuator sweeps differ in frequency"
-    }
-    set chain {}
-    foreach b $buffer_db a $attenuator_db {
-        lappend chain [expr {$b - [lindex $buffer_db 0] + $a - [lindex $attenuator_db 0]}]
-    }
-    set f3 [corner_frequency $frequencies $chain]
-    set at_10meg [expr {[dict get $buffer mag10_$range] - 20*log10($gain)
-        + 20*log10([dict get $high "$range 0"]/[dict get $low "$range 0"])}]
-    lassign [fit_pole_pair $f3 10e6 [expr {10**($at_10meg/20)}]] f0 q
-    lappend parameters f0_$name $f0 q_$name $q
-    puts "range $name: chain corner [format %.2f [expr {$f3/1e6}]] MHz, pole pair [format %.2f [expr {$f0/1e6}]] MHz q [format %.3f $q]"
+set attenuator [read_figures $output {cm_dc zcm}]
+foreach tag {low high_re high_im y_re y_im} {
+    set table($tag) [read_table $output $tag {0 1} $states]
 }
 
-set card [open [file join $work maat_ladder_model.spice] w]
-puts $card "* parameters of maat_ladder_va from block simulations at $env(SIGNOFF_CORNER), written by benches/model.tcl"
-puts $card "* corner $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)"
-puts $card ".model mladder maat_ladder_va"
-foreach {name value} $parameters {
-    puts $card "+ $name=[format %.8g $value]"
-}
-close $card
-
-# the same 32 gains at 10 MHz, from the whole transistor circuit and from the model
+# the whole transistor circuit: 32 responses at 10 MHz, then supply current and output noise of
+# each range in state 0; source stepping fails on the operating point before .noise, as in the
+# noise bench, so those two take gmin stepping
 set sweep_control "
 .control
 set num_threads=1
+set wr_singlescale
 foreach range 0 1
   alterparam lp = \$range
   foreach st 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam state = \$st
     reset
-    ac dec 1 100k 10meg
+    ac dec 1 100k $fit_frequency
     let level = vdb(out)
+    let angle = 180/pi*cph(out)
     let low_db = level\[0\]
     let high_db = level\[2\]
+    let high_deg = angle\[2\]
     echo \"low \$range \$st \$&low_db\"
     echo \"high \$range \$st \$&high_db\"
+    echo \"phase \$range \$st \$&high_deg\"
   end
+  alterparam state = 0
+  reset
+  option gminsteps=1
+  op
+  let idd = -i(vdd)
+  echo \"idd_\$range = \$&idd\"
+  noise v(out) vsig dec 10 [join $noise_band { }]
+  let total = 1e6*onoise_total
+  echo \"noise_uvrms_\$range = \$&total\"
+  setplot previous
+  wrdata NOISEFILE_{\$range}.txt onoise_spectrum
+  option gminsteps=0
 end
 .endc
 .end"
@@ -204,33 +195,108 @@ set deck "$head
 .include $root/benches/harness.spice
 .include $root/benches/state_pins.spice
 Vsig sig 0 dc 0 ac 1
-$sweep_control"
+[string map [list NOISEFILE [file join $work noise]] $sweep_control]"
 if {[catch {ngspice $work whole $deck} output]} {
     puts stderr $output
     exit 1
 }
-set whole [read_table $output high {0 1} $states]
+set whole [read_figures $output {idd_0 idd_1 noise_uvrms_0 noise_uvrms_1}]
+set whole_db [read_table $output high {0 1} $states]
+set whole_deg [read_table $output phase {0 1} $states]
 
+# parameters: the buffer's pole pair through its response at the fit frequency, each state's gain
+# at 100 kHz, its pole and zero through its response at the fit frequency and its input admittance
+set vocm $env(SIGNOFF_VOCM)
+set parameters [list cm_ratio [expr {[dict get $attenuator cm_dc]/$vocm}] \
+    r_cm [expr {max(1e-3, [dict get $attenuator zcm])}] gain_dc [dict get $buffer gain_0]]
+set omega [expr {2*acos(-1)*$fit_frequency}]
+foreach range {0 1} name $ranges {
+    set gain [dict get $buffer gain_$range]
+    lappend parameters vos_$name [expr {[dict get $buffer out_dc_$range]/$gain - $cm_nominal}]
+
+    lassign [fit_pole_pair_at $fit_frequency [expr {[dict get $buffer h_re_$range]/$gain}] \
+        [expr {[dict get $buffer h_im_$range]/$gain}]] f0 q
+    lappend parameters f0_$name $f0 q_$name $q
+    lassign [read_sweep [file join $work buffer_$range.txt]] frequencies buffer_db
+    set corner [corner_frequency $frequencies $buffer_db]
+    puts "range $name buffer: corner [mhz $corner] MHz, pole pair [mhz $f0] MHz q [format %.3f $q],\
+        pair corner [mhz [pair_corner $f0 $q]] MHz"
+
+    foreach state $states {
+        set key "$range $state"
+        set low [dict get $table(low) $key]
+        lassign [fit_pole_zero $fit_frequency [expr {[dict get $table(high_re) $key]/$low}] \
+            [expr {[dict get $table(high_im) $key]/$low}]] tp tz
+        lappend parameters gain_${name}_$state [expr {$low*$gain}] tp_${name}_$state $tp tz_${name}_$state $tz \
+            g_in_${name}_$state [dict get $table(y_re) $key] c_in_${name}_$state [expr {[dict get $table(y_im) $key]/$omega}]
+        puts "range $name state $state attenuator: gain [format %.5f $low], pole [mhz [expr {1/(2*acos(-1)*$tp)}]] MHz,\
+            zero [zero_text $tz], input [format %.1f [expr {1/[dict get $table(y_re) $key]}]] Ohm\
+            [format %.3f [expr {1e12*[dict get $table(y_im) $key]/$omega}]] pF"
+    }
+
+    # output: limits and static curve from the dc transfer, centred on the full-scale swing
+    lassign [read_sweep [file join $work transfer_$range.txt]] inputs outputs
+    lassign [static_curve $inputs $outputs $cm_nominal 0.55] k2 k3
+    set v_low [tcl::mathfunc::min {*}$outputs]
+    set v_high [tcl::mathfunc::max {*}$outputs]
+    set level [dict get $buffer out_dc_$range]
+    check_monotonic $k2 $k3 [expr {$v_low - $level}] [expr {$v_high - $level}]
+    lappend parameters v_low_$name $v_low v_high_$name $v_high k2_$name $k2 k3_$name $k3
+    puts "range $name output: limits [format %.4f $v_low] to [format %.4f $v_high] V,\
+        k2 [format %.4g $k2] 1/V, k3 [format %.4g $k3] 1/V2"
+
+    # noise: flicker from the lowest point, white so that the band's total is kept through the pair
+    lassign [read_sweep [file join $work noise_$range.txt]] frequencies densities
+    set shaping {}
+    foreach f $frequencies {
+        lappend shaping [expr {[pair_magnitude $f $f0 $q]**2}]
+    }
+    lassign [flicker_fit $frequencies $densities $shaping] density corner
+    lappend parameters noise_$name $density corner_$name $corner idd_$name [dict get $whole idd_$range]
+    puts "range $name noise: [format %.2f [expr {1e9*$density}]] nV/rtHz white, flicker corner\
+        [format %.1f [expr {$corner/1e3}]] kHz, [format %.1f [dict get $whole noise_uvrms_$range]] uVrms\
+        from [format %g [lindex $noise_band 0]] to [format %g [lindex $noise_band 1]] Hz"
+    puts "range $name supply: [format %.4f [expr {1e3*[dict get $whole idd_$range]}]] mA"
+}
+
+set card [open [file join $work maat_ladder_model.spice] w]
+puts $card "* parameters of maat_ladder_va from block simulations at $env(SIGNOFF_CORNER), written by benches/model.tcl"
+puts $card "* corner $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)"
+puts $card ".model mladder maat_ladder_va"
+foreach {name value} $parameters {
+    puts $card "+ $name=[format %.8g $value]"
+    puts "parameter $name [format %.8g $value]"
+}
+close $card
+
+# the model in the same sweep
 set deck "* maat-ladder model at $env(SIGNOFF_CORNER)
 [model_circuit $root $osdi [file join $work maat_ladder_model.spice] $env(SIGNOFF_VDD) $vocm]
-$sweep_control"
+[string map [list NOISEFILE [file join $work model_noise]] $sweep_control]"
 if {[catch {ngspice $work model $deck} output]} {
     puts stderr $output
     exit 1
 }
-set model [read_table $output high {0 1} $states]
+set model [read_figures $output {idd_0 idd_1 noise_uvrms_0 noise_uvrms_1}]
+set model_db [read_table $output high {0 1} $states]
+set model_deg [read_table $output phase {0 1} $states]
 set model_low [read_table $output low {0 1} $states]
 
-set whole_list {}
-set model_list {}
-foreach range {0 1} {
+set lists {whole_db {} model_db {} whole_deg {} model_deg {}}
+foreach range {0 1} name $ranges {
     foreach state $states {
-        set w [dict get $whole "$range $state"]
-        set m [dict get $model "$range $state"]
-        lappend whole_list $w
-        lappend model_list $m
-        puts "range [lindex $ranges $range] state $state: transistors [format %.3f $w] dB, model [format %.3f $m] dB"
+        set key "$range $state"
+        foreach list {whole_db model_db whole_deg model_deg} {
+            dict lappend lists $list [dict get [set $list] $key]
+        }
+        puts "range $name state $state: transistors [format %.3f [dict get $whole_db $key]] dB\
+            [format %.2f [dict get $whole_deg $key]] deg, model [format %.3f [dict get $model_db $key]] dB\
+            [format %.2f [dict get $model_deg $key]] deg"
     }
+    puts "range $name: noise [format %.1f [dict get $whole noise_uvrms_$range]] uVrms transistors,\
+        [format %.1f [dict get $model noise_uvrms_$range]] uVrms model; supply\
+        [format %.4f [expr {1e3*[dict get $whole idd_$range]}]] mA transistors,\
+        [format %.4f [expr {1e3*[dict get $model idd_$range]}]] mA model"
 }
 
 # full scale: the preceding stage's 1.0 Vpp in the 0 dB state, each range
@@ -238,5 +304,6 @@ set swings {}
 foreach range {0 1} {
     lappend swings [expr {10**([dict get $model_low "$range 0"]/20)}]
 }
-puts "gain_diff_db = [format %.4f [worst_difference $whole_list $model_list]]"
+puts "gain_diff_db = [format %.4f [worst_difference [dict get $lists whole_db] [dict get $lists model_db]]]"
+puts "phase_diff_deg = [format %.3f [worst_difference [dict get $lists whole_deg] [dict get $lists model_deg]]]"
 puts "full_scale_vpp = [format %.4f [farthest_from 1.0 $swings]]"

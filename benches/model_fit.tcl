@@ -168,3 +168,170 @@ Nladder port cm out vocm a0 a1 a2 a3 lp vdd 0 mladder
 Cadc out 0 2p"
 }
 
+
+# -3 dB frequency of the pair 1/(1 + s/(w0 q) + (s/w0)^2)
+proc pair_corner {f0 q} {
+    return [expr {$f0/[pair_f0 1.0 $q]}]
+}
+
+# pole pair through a complex response h = re + j im at frequency f, h normalised to 1 at low
+# frequency: 1/h = 1 - x^2 + j x/q with x = f/f0
+proc fit_pole_pair_at {f re im} {
+    set size [expr {$re*$re + $im*$im}]
+    if {$f <= 0 || $size == 0} {
+        error "no response to fit at $f Hz"
+    }
+    set inverse_re [expr {$re/$size}]
+    set inverse_im [expr {-$im/$size}]
+    if {$inverse_re >= 1 || $inverse_im <= 0} {
+        error "response $re $im at $f Hz is no stable pole pair"
+    }
+    set x [expr {sqrt(1 - $inverse_re)}]
+    return [list [expr {$f/$x}] [expr {$x/$inverse_im}]]
+}
+
+# pole and zero (1 + s tz)/(1 + s tp) through a complex response h = re + j im at frequency f, h
+# normalised to 1 at low frequency; tz may be negative or zero
+proc fit_pole_zero {f re im} {
+    if {$f <= 0} {
+        error "no response to fit at $f Hz"
+    }
+    if {$im >= 0 || $re >= 1} {
+        error "response $re $im at $f Hz has no pole"
+    }
+    set omega [expr {2*acos(-1)*$f}]
+    set x_pole [expr {($re - 1)/$im}]
+    set x_zero [expr {$im + $re*$x_pole}]
+    return [list [expr {$x_pole/$omega}] [expr {$x_zero/$omega}]]
+}
+
+# least-squares polynomial c0 + c1 x + ... of the given order, by the normal equations
+proc polynomial_fit {xs ys order} {
+    set size [expr {$order + 1}]
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2*$size} {
+        error "a fit of order $order needs [expr {2*$size}] or more pairs, not [llength $xs] and [llength $ys]"
+    }
+    for {set row 0} {$row < $size} {incr row} {
+        for {set column 0} {$column <= $size} {incr column} {
+            set matrix($row,$column) 0.0
+        }
+    }
+    foreach x $xs y $ys {
+        for {set row 0} {$row < $size} {incr row} {
+            for {set column 0} {$column < $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) + $x**($row + $column)}]
+            }
+            set matrix($row,$size) [expr {$matrix($row,$size) + $y*$x**$row}]
+        }
+    }
+
+    # elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
+                set best $row
+            }
+        }
+        if {abs($matrix($best,$pivot)) < 1e-300} {
+            error "polynomial fit is singular"
+        }
+        for {set column 0} {$column <= $size} {incr column} {
+            set swap $matrix($pivot,$column)
+            set matrix($pivot,$column) $matrix($best,$column)
+            set matrix($best,$column) $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {$matrix($row,$pivot)/$matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor*$matrix($pivot,$column)}]
+            }
+        }
+    }
+    set coefficients {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend coefficients [expr {$matrix($row,$size)/$matrix($row,$row)}]
+    }
+    return $coefficients
+}
+
+# static curve of a dc transfer about its centre input: out - out0 = d + k2 d^2 + k3 d^3 with
+# d = c1 (in - centre), fitted where the output lies within span of its level at the centre
+proc static_curve {inputs outputs centre span} {
+    if {[llength $inputs] != [llength $outputs] || [llength $inputs] < 2} {
+        error "dc transfer needs equal lists of two points or more"
+    }
+    set level ""
+    foreach x1 [lrange $inputs 0 end-1] x2 [lrange $inputs 1 end] y1 [lrange $outputs 0 end-1] y2 [lrange $outputs 1 end] {
+        if {($x1 - $centre)*($x2 - $centre) <= 0 && $x1 != $x2} {
+            set level [expr {$y1 + ($y2 - $y1)*($centre - $x1)/($x2 - $x1)}]
+            break
+        }
+    }
+    if {$level eq ""} {
+        error "dc transfer does not reach its centre input $centre"
+    }
+    set xs {}
+    set ys {}
+    foreach x $inputs y $outputs {
+        if {abs($y - $level) <= $span} {
+            lappend xs [expr {$x - $centre}]
+            lappend ys $y
+        }
+    }
+    lassign [polynomial_fit $xs $ys 3] c0 c1 c2 c3
+    if {$c1 <= 0} {
+        error "dc transfer falls at its centre"
+    }
+    return [list [expr {$c2/$c1**2}] [expr {$c3/$c1**3}]]
+}
+
+# the static curve d + k2 d^2 + k3 d^3 must rise everywhere from low to high
+proc check_monotonic {k2 k3 low high} {
+    set points [list $low $high]
+    if {$k3 != 0} {
+        set turn [expr {-$k2/(3.0*$k3)}]
+        if {$turn > $low && $turn < $high} {
+            lappend points $turn
+        }
+    }
+    foreach d $points {
+        if {1 + 2*$k2*$d + 3*$k3*$d*$d <= 0} {
+            error "static curve with k2 $k2 and k3 $k3 turns over between $low and $high"
+        }
+    }
+}
+
+# white density a and flicker corner fc of an input noise (a (1 + fc/f)) that, shaped by the
+# pair's squared magnitude, meets the output density at the lowest frequency and the output power
+# over the whole sweep (trapezoids on the sweep's own points)
+proc flicker_fit {frequencies densities shaping} {
+    set count [llength $frequencies]
+    if {$count < 2 || [llength $densities] != $count || [llength $shaping] != $count} {
+        error "noise fit needs equal lists of two points or more"
+    }
+    set power 0.0
+    set flat 0.0
+    set falling 0.0
+    for {set k 1} {$k < $count} {incr k} {
+        set f1 [lindex $frequencies [expr {$k - 1}]]
+        set f2 [lindex $frequencies $k]
+        set s1 [lindex $shaping [expr {$k - 1}]]
+        set s2 [lindex $shaping $k]
+        set width [expr {($f2 - $f1)/2.0}]
+        set power [expr {$power + $width*([lindex $densities [expr {$k - 1}]]**2 + [lindex $densities $k]**2)}]
+        set flat [expr {$flat + $width*($s1 + $s2)}]
+        set falling [expr {$falling + $width*($s1/$f1 + $s2/$f2)}]
+    }
+    set lowest [lindex $frequencies 0]
+    set referred [expr {[lindex $densities 0]**2/[lindex $shaping 0]}]
+    set white [expr {($power - $lowest*$referred*$falling)/($flat - $lowest*$falling)}]
+    set flicker [expr {$lowest*($referred - $white)}]
+    if {$white <= 0 || $flicker < 0} {
+        error "noise spectrum is no white floor with flicker below it"
+    }
+    return [list [expr {sqrt($white)}] [expr {$flicker/$white}]]
+}

@@ -106,4 +106,155 @@ test sweep_garbled {a line of three columns fails} -body {
     read_sweep $path
 } -returnCodes error -match glob -result {unreadable sweep line*}
 
+test pair_corner_flat {a pair of q 1/sqrt(2) falls 3 dB at its own f0} -body {
+    expr {abs([pair_corner 50e6 [expr {sqrt(0.5)}]]/50e6 - 1) < 1e-9}
+} -result 1
+
+test pair_at_known {a pair fitted to its own complex response gives back f0 and q} -body {
+    set x [expr {10e6/120e6}]
+    set q 0.8
+    set denominator [expr {(1 - $x*$x)**2 + ($x/$q)**2}]
+    set re [expr {(1 - $x*$x)/$denominator}]
+    set im [expr {-($x/$q)/$denominator}]
+    lassign [fit_pole_pair_at 10e6 $re $im] f0 fit_q
+    list [format %.6g $f0] [format %.6g $fit_q]
+} -result {1.2e+08 0.8}
+
+test pair_at_q_told {halving q is seen} -body {
+    set x [expr {10e6/40e6}]
+    foreach q {0.3 0.6} {
+        set denominator [expr {(1 - $x*$x)**2 + ($x/$q)**2}]
+        lappend fits [format %.4g [lindex [fit_pole_pair_at 10e6 [expr {(1 - $x*$x)/$denominator}] \
+            [expr {-($x/$q)/$denominator}]] 1]]
+    }
+    set fits
+} -result {0.3 0.6}
+
+test pair_at_leading {a response that leads in phase is no pole pair} -body {
+    fit_pole_pair_at 10e6 0.98 0.05
+} -returnCodes error -match glob -result {*no stable pole pair}
+
+test pair_at_garbled {a response that is not a number fails} -body {
+    fit_pole_pair_at 10e6 abc 0.1
+} -returnCodes error -match glob -result *
+
+test pole_zero_known {pole and zero from their own response} -body {
+    set omega [expr {2*acos(-1)*10e6}]
+    set tp 2e-9
+    set tz 0.25e-9
+    set denominator [expr {1 + ($omega*$tp)**2}]
+    set re [expr {(1 + $omega*$omega*$tp*$tz)/$denominator}]
+    set im [expr {$omega*($tz - $tp)/$denominator}]
+    lassign [fit_pole_zero 10e6 $re $im] fit_tp fit_tz
+    list [format %.6g $fit_tp] [format %.6g $fit_tz]
+} -result {2e-09 2.5e-10}
+
+test pole_zero_right_half {a zero in the right half-plane comes back negative} -body {
+    set omega [expr {2*acos(-1)*10e6}]
+    set tp 1e-9
+    set tz -0.4e-9
+    set denominator [expr {1 + ($omega*$tp)**2}]
+    set re [expr {(1 + $omega*$omega*$tp*$tz)/$denominator}]
+    set im [expr {$omega*($tz - $tp)/$denominator}]
+    lassign [fit_pole_zero 10e6 $re $im] fit_tp fit_tz
+    list [format %.6g $fit_tp] [format %.6g $fit_tz]
+} -result {1e-09 -4e-10}
+
+test pole_zero_single_pole {a bare pole has no zero} -body {
+    set x 0.2
+    lassign [fit_pole_zero 10e6 [expr {1/(1 + $x*$x)}] [expr {-$x/(1 + $x*$x)}]] tp tz
+    list [format %.6g [expr {$tp*2*acos(-1)*10e6}]] [expr {abs($tz) < 1e-20}]
+} -result {0.2 1}
+
+test pole_zero_no_lag {a response without lag has no pole} -body {
+    fit_pole_zero 10e6 0.99 0.01
+} -returnCodes error -match glob -result {*has no pole}
+
+test polynomial_known {a cubic comes back from its own points} -body {
+    set xs {}
+    set ys {}
+    for {set k -5} {$k <= 5} {incr k} {
+        set x [expr {$k/10.0}]
+        lappend xs $x
+        lappend ys [expr {1 + 2*$x - 0.5*$x*$x + 0.25*$x**3}]
+    }
+    lmap c [polynomial_fit $xs $ys 3] {format %.6f $c}
+} -result {1.000000 2.000000 -0.500000 0.250000}
+
+test polynomial_short {too few points fail} -body {
+    polynomial_fit {0 1 2} {0 1 2} 3
+} -returnCodes error -match glob -result {a fit of order 3 needs*}
+
+proc transfer {gain k2 k3 top} {
+    set inputs {}
+    set outputs {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set x [expr {$top*$k/200.0}]
+        set d [expr {$gain*($x - 0.4)}]
+        lappend inputs $x
+        lappend outputs [expr {max(0.0, min(1.8, 0.9 + $d + $k2*$d*$d + $k3*$d**3))}]
+    }
+    return [list $inputs $outputs]
+}
+
+test static_known {k2 and k3 of a clipped cubic transfer} -body {
+    lassign [transfer 2.25 -0.02 0.05 0.9] inputs outputs
+    lmap k [static_curve $inputs $outputs 0.4 0.55] {format %.5f $k}
+} -result {-0.02000 0.05000}
+
+test static_sign {a sign swap of k2 is seen} -body {
+    lassign [transfer 2.25 0.02 0.05 0.9] inputs outputs
+    format %.5f [lindex [static_curve $inputs $outputs 0.4 0.55] 0]
+} -result 0.02000
+
+test static_off_centre {a transfer that never reaches its centre fails} -body {
+    lassign [transfer 2.25 0 0 0.3] inputs outputs
+    static_curve $inputs $outputs 0.4 0.55
+} -returnCodes error -match glob -result {dc transfer does not reach*}
+
+test static_unequal {lists of different length fail} -body {
+    static_curve {0 0.5 0.9} {0 1} 0.4 0.55
+} -returnCodes error -match glob -result {dc transfer needs*}
+
+test monotonic_holds {a gentle curve rises over the swing} -body {
+    check_monotonic -0.02 0.05 -0.9 0.9
+} -result {}
+
+test monotonic_turns {a curve that turns over between the limits fails} -body {
+    check_monotonic 0 -1.0 -0.9 0.9
+} -returnCodes error -match glob -result {static curve*turns over*}
+
+proc noise_spectrum {white corner f0 q} {
+    set frequencies {}
+    set densities {}
+    set shaping {}
+    for {set k 0} {$k <= 47} {incr k} {
+        set f [expr {1e3*10**($k/10.0)}]
+        set pair [expr {[pair_magnitude $f $f0 $q]**2}]
+        lappend frequencies $f
+        lappend shaping $pair
+        lappend densities [expr {sqrt($white*$white*(1 + $corner/$f)*$pair)}]
+    }
+    return [list $frequencies $densities $shaping]
+}
+
+test flicker_known {white density and corner of their own spectrum} -body {
+    lassign [noise_spectrum 30e-9 150e3 40e6 0.6] frequencies densities shaping
+    lassign [flicker_fit $frequencies $densities $shaping] white corner
+    list [format %.4g $white] [format %.4g $corner]
+} -result {3e-08 1.5e+05}
+
+test flicker_corner_low {a corner ten times lower is told} -body {
+    lassign [noise_spectrum 30e-9 15e3 40e6 0.6] frequencies densities shaping
+    format %.4g [lindex [flicker_fit $frequencies $densities $shaping] 1]
+} -result 1.5e+04
+
+test flicker_rising {a spectrum that rises towards low frequency fastest at the top fails} -body {
+    flicker_fit {1e3 1e4 1e5} {1e-9 1e-8 1e-6} {1 1 1}
+} -returnCodes error -match glob -result {noise spectrum is no white floor*}
+
+test flicker_unequal {lists of different length fail} -body {
+    flicker_fit {1e3 1e4} {1e-8} {1 1}
+} -returnCodes error -match glob -result {noise fit needs*}
+
 cleanupTests
