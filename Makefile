@@ -3,7 +3,7 @@ LEAVES := att_core buffer cmdrv bias osdac
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/maat_ladder.toml
 
-.PHONY: all netlists layout extract layout-png synth synth-check model gates sweeps plots test unit signoff main mc mc-steps mc-offset clean
+.PHONY: all netlists layout extract layout-png synth synth-check model gates sweeps spectrum two-tone plots test unit signoff main mc mc-steps mc-offset clean
 
 all: netlists layout extract synth model gates
 
@@ -54,9 +54,26 @@ build/ladder_ctrl.v: rtl/ladder_ctrl.sv synth/ladder_ctrl_synth.tcl
 build/ladder_ctrl.spice: build/ladder_ctrl.v synth/ladder_ctrl_spice.tcl
 	tclsh synth/ladder_ctrl_spice.tcl build/ladder_ctrl.v $@
 
-# outside CI: the model's gain and phase of every state and range at every corner, in build/sweeps
+# outside CI: the model's gain and phase of every state and range at every corner, with each
+# state's pole and zero, in build/sweeps
 sweeps: netlists extract model gates
 	tclsh model/sweeps.tcl
+
+# outside CI: long records on the model fitted at tt (build/records), beside the thd bench at tt
+RECORDS := build/records
+RECORD_CARD := $(RECORDS)/model_tt/spec/model/tt/maat_ladder_model.spice
+
+$(RECORD_CARD): $(NETLISTS) build/layout/att_core.sim.spice build/maat_ladder.osdi benches/model.tcl benches/model_fit.tcl
+	signoff sim $(CONFIG) model --corner tt --out $(RECORDS)/model_tt -j 3
+
+$(RECORDS)/thd_tt/spec/thd/tt/run.log: $(NETLISTS) build/layout/att_core.sim.spice build/ladder_ctrl.spice benches/thd.sp
+	signoff sim $(CONFIG) thd --corner tt --out $(RECORDS)/thd_tt -j 3
+
+spectrum: $(RECORD_CARD) $(RECORDS)/thd_tt/spec/thd/tt/run.log
+	tclsh model/records.tcl spectrum $(RECORD_CARD) $(RECORDS)/thd_tt $(RECORDS)
+
+two-tone: $(RECORD_CARD) $(RECORDS)/thd_tt/spec/thd/tt/run.log
+	tclsh model/records.tcl two-tone $(RECORD_CARD) $(RECORDS)/thd_tt $(RECORDS)
 
 # outside CI: the datasheet's plots from the whole run in build/signoff/maat_ladder, the model
 # sweeps and make mc-offset; matplotlib goes into a virtual environment under build/

@@ -305,5 +305,5 @@ foreach range {0 1} {
     lappend swings [expr {10**([dict get $model_low "$range 0"]/20)}]
 }
 puts "gain_diff_db = [format %.4f [worst_difference [dict get $lists whole_db] [dict get $lists model_db]]]"
-puts "phase_diff_deg = [format %.3f [worst_difference [dict get $lists whole_deg] [dict get $lists model_deg]]]"
+puts "phase_diff_deg = [format %.3f [worst_phase_difference [dict get $lists whole_deg] [dict get $lists model_deg]]]"
 puts "full_scale_vpp = [format %.4f [farthest_from 1.0 $swings]]"

@@ -86,6 +86,25 @@ proc worst_difference {first second} {
     return $worst
 }
 
+# largest absolute phase difference in degrees of two equal lists, each difference taken within
+# half a turn, so that -179 and 179 lie 2 degrees apart
+proc worst_phase_difference {first second} {
+    if {[llength $first] != [llength $second] || [llength $first] == 0} {
+        error "lists of [llength $first] and [llength $second] phases cannot be compared"
+    }
+    set worst 0.0
+    foreach a $first b $second {
+        set turn [expr {fmod($a - $b, 360.0)}]
+        if {$turn > 180} {
+            set turn [expr {$turn - 360}]
+        } elseif {$turn <= -180} {
+            set turn [expr {$turn + 360}]
+        }
+        set worst [expr {max($worst, abs($turn))}]
+    }
+    return $worst
+}
+
 # the value farthest from a target
 proc farthest_from {target values} {
     if {[llength $values] == 0} {

@@ -48,18 +48,26 @@ def gain_states(sweeps, corner, out):
                 curves.setdefault(key, ([], []))
                 curves[key][0].append(float(row["frequency_hz"]))
                 curves[key][1].append(float(row["gain_db"]))
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    for axis, name in zip(axes, ("fast", "lp")):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.6), sharex=True, sharey="row")
+    colours = plt.get_cmap("viridis")
+    for column, name in enumerate(("fast", "lp")):
         for state in STATES:
             if (name, state) not in curves:
                 fail(f"no sweep of state {state}, range {name} at {corner} in {sweeps}")
             frequency, gain = curves[(name, state)]
-            axis.semilogx(frequency, gain, linewidth=0.8)
-        axis.set_title(f"{'fast' if name == 'fast' else 'low-power'} range, {corner}")
-        axis.set_xlabel("frequency (Hz)")
-        axis.grid(True, which="both", linewidth=0.3)
-    axes[0].set_ylabel("gain from the preceding stage (dB)")
-    axes[0].set_ylim(-22, 2)
+            colour = colours(state / 15)
+            axes[0][column].semilogx(frequency, gain, linewidth=0.8, color=colour)
+            axes[1][column].semilogx(frequency, [g - gain[0] for g in gain], linewidth=0.8, color=colour,
+                                     label=f"{state} dB" if state % 5 == 0 else None)
+        axes[0][column].set_title(f"{'fast' if name == 'fast' else 'low-power'} range, {corner}")
+        axes[1][column].set_xlabel("frequency (Hz)")
+        for axis in (axes[0][column], axes[1][column]):
+            axis.grid(True, which="both", linewidth=0.3)
+    axes[0][0].set_ylabel("gain from the preceding stage (dB)")
+    axes[0][0].set_ylim(-22, 2)
+    axes[1][0].set_ylabel("gain against its own 10 kHz (dB)")
+    axes[1][0].set_ylim(-4, 1)
+    axes[1][0].legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(out / "gain_states.png", dpi=90)
 
@@ -163,18 +171,27 @@ def offset_histogram(mc, out):
 
 
 def main():
+    plots = ("gain_states", "step_error", "buffer_loop", "thd_spectrum", "offset_histogram")
     parser = argparse.ArgumentParser()
-    parser.add_argument("--run", type=Path, required=True, help="signoff output of maat_ladder.toml")
-    parser.add_argument("--sweeps", type=Path, required=True, help="build/sweeps/sweeps.csv")
-    parser.add_argument("--mc", type=Path, required=True, help="output of make mc-offset")
+    parser.add_argument("--run", type=Path, help="signoff output of maat_ladder.toml")
+    parser.add_argument("--sweeps", type=Path, help="build/sweeps/sweeps.csv")
+    parser.add_argument("--mc", type=Path, help="output of make mc-offset")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--only", nargs="+", choices=plots, default=plots)
     arguments = parser.parse_args()
-    gain_states(arguments.sweeps, arguments.corner, arguments.out)
-    step_error(arguments.run, arguments.corner, arguments.out)
-    buffer_loop(arguments.run, arguments.corner, arguments.out)
-    thd_spectrum(arguments.run, arguments.corner, arguments.out)
-    offset_histogram(arguments.mc, arguments.out)
+    needs = {"gain_states": "sweeps", "step_error": "run", "buffer_loop": "run", "thd_spectrum": "run",
+             "offset_histogram": "mc"}
+    for plot in arguments.only:
+        if getattr(arguments, needs[plot]) is None:
+            fail(f"{plot} needs --{needs[plot]}")
+    if "gain_states" in arguments.only:
+        gain_states(arguments.sweeps, arguments.corner, arguments.out)
+    for plot in ("step_error", "buffer_loop", "thd_spectrum"):
+        if plot in arguments.only:
+            globals()[plot](arguments.run, arguments.corner, arguments.out)
+    if "offset_histogram" in arguments.only:
+        offset_histogram(arguments.mc, arguments.out)
 
 
 if __name__ == "__main__":

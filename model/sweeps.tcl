@@ -1,5 +1,5 @@
 # gain and phase of the 16 states from 10 kHz to 200 MHz in both ranges at every corner, from the
-# model fitted by the model bench at that corner
+# model fitted by the model bench at that corner, with each state's pole and zero
 
 set root [pwd]
 source [file join $root benches model_fit.tcl]
@@ -11,10 +11,14 @@ file mkdir $out
 set table [open [file join $out sweeps.csv] w]
 puts $table "corner,range,state,frequency_hz,gain_db,phase_deg"
 set summary {}
+set poles [open [file join $out poles.txt] w]
+puts $poles "# each state's attenuator pole and zero (negative: right half-plane) and the range's pair"
+puts $poles [format "%-8s %-5s %5s %10s %10s %12s %10s %6s %10s" corner range state "dB 10 kHz" "pole MHz" \
+    "zero MHz" "pair MHz" q "f3 MHz"]
 
 foreach corner $corners {
     set run [file join $out $corner]
-    if {[catch {exec signoff sim signoff/maat_ladder.toml model --corner $corner --out $run 2>@1} log]} {
+    if {[catch {exec signoff sim signoff/maat_ladder.toml model --corner $corner --out $run -j 3 2>@1} log]} {
         puts stderr $log
         error "model bench failed at $corner"
     }
@@ -23,14 +27,19 @@ foreach corner $corners {
     if {![file exists $card]} {
         error "no model parameters at $card"
     }
-    if {![regexp {gain_diff_db=([-0-9.e]+)} $log -> difference]} {
-        error "model bench printed no gain difference at $corner"
+    if {![regexp {gain_diff_db=([-0-9.e]+)} $log -> difference]
+            || ![regexp {phase_diff_deg=([-0-9.e]+)} $log -> phase_difference]} {
+        error "model bench printed no gain or phase difference at $corner"
     }
     set handle [open $card]
     set text [read $handle]
     close $handle
     if {![regexp {\* corner \S+ vdd (\S+) temp} $text -> vdd]} {
         error "model parameters at $corner name no supply"
+    }
+    set card_values {}
+    foreach {-> name value} [regexp -all -inline -line {^\+ (\w+)=(\S+)$} $text] {
+        dict set card_values $name $value
     }
 
     set deck "* maat-ladder model sweep at $corner
@@ -90,20 +99,32 @@ end
             }
             lappend low_gains [lindex $gains 0]
             set f3 [corner_frequency $frequencies $gains]
+            foreach name [list tp_${range}_$state tz_${range}_$state f0_$range q_$range] {
+                if {![dict exists $card_values $name]} {
+                    error "model parameters at $corner lack $name"
+                }
+            }
+            set tp [dict get $card_values tp_${range}_$state]
+            set tz [dict get $card_values tz_${range}_$state]
+            puts $poles [format "%-8s %-5s %5d %10.3f %10.1f %12s %10.1f %6.3f %10.1f" $corner $range $state \
+                [lindex $gains 0] [expr {1e-6/(2*acos(-1)*$tp)}] \
+                [expr {$tz == 0 ? "none" : [format %.1f [expr {1e-6/(2*acos(-1)*$tz)}]]}] \
+                [expr {[dict get $card_values f0_$range]/1e6}] [dict get $card_values q_$range] [expr {$f3/1e6}]]
             set least [expr {min($least, $f3)}]
             set most [expr {max($most, $f3)}]
         }
         lappend summary [list $corner $range [format %.1f [expr {$least/1e6}]] [format %.1f [expr {$most/1e6}]] \
-            [format %.3f [lindex $low_gains 0]] [format %.3f [lindex $low_gains 15]] $difference]
+            [format %.3f [lindex $low_gains 0]] [format %.3f [lindex $low_gains 15]] $difference $phase_difference]
     }
 }
 close $table
+close $poles
 
 set handle [open [file join $out summary.txt] w]
-puts $handle [format "%-8s %-5s %12s %12s %14s %14s %14s" corner range "least f3 MHz" "most f3 MHz" \
-    "state 0 dB" "state 15 dB" "model diff dB"]
+puts $handle [format "%-8s %-5s %12s %12s %14s %14s %14s %15s" corner range "least f3 MHz" "most f3 MHz" \
+    "state 0 dB" "state 15 dB" "model diff dB" "model diff deg"]
 foreach row $summary {
-    puts $handle [format "%-8s %-5s %12s %12s %14s %14s %14s" {*}$row]
+    puts $handle [format "%-8s %-5s %12s %12s %14s %14s %14s %15s" {*}$row]
 }
 close $handle
 puts [exec cat [file join $out summary.txt]]

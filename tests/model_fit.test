@@ -68,6 +68,26 @@ test worst_unequal {lists of different length fail} -body {
     worst_difference {1 2} {1}
 } -returnCodes error -match glob -result {lists of 2 and 1*}
 
+test phase_known {a phase difference is taken in degrees as it is} -body {
+    worst_phase_difference {-12.8 -32.1} {-12.5 -32.6}
+} -result 0.5
+
+test phase_both_orders {the largest phase difference whichever list comes first} -body {
+    list [worst_phase_difference {0 -10 5} {0.5 -12 5}] [worst_phase_difference {0.5 -12 5} {0 -10 5}]
+} -result {2.0 2.0}
+
+test phase_wrap {phases either side of half a turn lie close} -body {
+    list [worst_phase_difference {-179} {179}] [worst_phase_difference {359} {-1}]
+} -result {2.0 0.0}
+
+test phase_unequal {lists of different length fail} -body {
+    worst_phase_difference {1 2} {1}
+} -returnCodes error -match glob -result {lists of 2 and 1 phases*}
+
+test phase_garbled {a phase that is not a number fails} -body {
+    worst_phase_difference {abc} {1}
+} -returnCodes error -match glob -result *
+
 test farthest_both_orders {the value farthest from the target in either order} -body {
     list [farthest_from 1.0 {0.98 1.03}] [farthest_from 1.0 {1.03 0.98}] [farthest_from 1.0 {1.01 0.95}]
 } -result {1.03 1.03 0.95}
@@ -165,6 +185,10 @@ test pole_zero_single_pole {a bare pole has no zero} -body {
     lassign [fit_pole_zero 10e6 [expr {1/(1 + $x*$x)}] [expr {-$x/(1 + $x*$x)}]] tp tz
     list [format %.6g [expr {$tp*2*acos(-1)*10e6}]] [expr {abs($tz) < 1e-20}]
 } -result {0.2 1}
+
+test pole_zero_garbled {a response that is not a number fails} -body {
+    fit_pole_zero 10e6 0.9 {}
+} -returnCodes error -match glob -result *
 
 test pole_zero_no_lag {a response without lag has no pole} -body {
     fit_pole_zero 10e6 0.99 0.01
