@@ -173,9 +173,9 @@ module maat_ladder_va(in, cm, out, vocm, a0, a1, a2, a3, lp, vdd, vss);
   parameter real c_in_lp_15 = 0 from [0:inf);
 
   // buffer's closed-loop pole pair of each range
-  parameter real f0_fast = 110e6 from (0:inf);
-  parameter real q_fast = 0.9 from (0:inf);
-  parameter real f0_lp = 40e6 from (0:inf);
+  parameter real f0_fast = 90e6 from (0:inf);
+  parameter real q_fast = 0.6 from (0:inf);
+  parameter real f0_lp = 35e6 from (0:inf);
   parameter real q_lp = 0.6 from (0:inf);
 
   // output: limits and static nonlinearity of each range, out - level = y + k2 y^2 + k3 y^3
