@@ -235,102 +235,254 @@ Model
 -----
 
 maat_ladder.va (OpenVAF) stands for the analog path from its pins. It reads a3..a0 and lp
-against vdd/2, gives each state and range its gain from v(in, cm) to out, puts a pole pair on
-each range, holds cm at a fraction of vocm through a small resistance, sets the output level from
-cm, the buffer's gain and the offset, and loads ``in`` with the attenuator's input resistance. Its
-parameters come from block simulations at each corner (model bench). The model carries no
-state-to-state phase and no dependence on the trim pins, which it represents at their middle
-codes.
+against vdd/2. Each state of each range has its own low-frequency gain and its attenuator's pole
+and zero, followed by the range's buffer pole pair, and its own input conductance and capacitance
+at ``in``. The output sits at the buffer's gain times cm's regulated level plus the range's
+offset, follows a static curve with second- and third-order terms and is limited to the range of
+the buffer's dc transfer. Each range has an output noise density with a flicker corner and a
+supply current. cm is held at its regulated level through a small resistance. Every parameter
+comes from block simulations that the model bench makes at the corner (the design notes give the
+equations and the fit). The model does not read the trim pins, which it represents at their
+middle codes. It changes range and code at once and has no power-down, and its static curve is
+cleaner than the transistors at 1 MHz (see Long records below). These parts stand in the pending
+list.
 
-`make sweeps` fits the model at each corner with the model bench and sweeps all 16 states in both
-ranges from 10 kHz to 200 MHz (build/sweeps/sweeps.csv). The table below is its summary from the
-run on the tree of commit 2e138ff (2026-12-24), model figures throughout. Every state of a range
-shares the pole pair, so its -3 dB frequency is one figure; the gains are taken at 10 kHz, from
-the preceding stage's source to out. The last column is the model bench's worst difference from
-the transistors at 10 MHz.
+The model bench compares gain and phase with the whole transistor circuit (att_core extracted)
+at 10 MHz in every state of both ranges. `make sweeps` runs the model bench at each corner and
+sweeps all 16 states in both ranges from 10 kHz to 200 MHz on the model (build/sweeps/sweeps.csv,
+each state's pole and zero in build/sweeps/poles.txt). The table below is from that run on the
+tree of commit d8f4536 (2026-12-25). The -3 dB frequencies (from the least to the most over the
+states) and the gains at 10 kHz, from the preceding stage's source to out, are model figures. The
+transistors' least -3 dB frequency comes from the ac bench on the same tree, run at tt and ss_hot
+only. The last two columns are the model bench's worst differences from the transistors over the
+states of both ranges.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - range
-     - -3 dB frequency
+     - -3 dB frequency, model
+     - least -3 dB frequency, transistors
      - state 0
      - state 15
-     - model against transistors
+     - gain, model against transistors
+     - phase, model against transistors
    * - tt
      - fast
-     - 66.9 MHz
-     - 0.005 dB
-     - -14.984 dB
-     - 0.038 dB
-   * - tt
-     - low-power
-     - 27.4 MHz
-     - -0.002 dB
-     - -14.991 dB
-     - 0.038 dB
-   * - ss_cold
-     - fast
-     - 69.4 MHz
-     - 0.024 dB
-     - -14.966 dB
-     - 0.043 dB
-   * - ss_cold
-     - low-power
-     - 27.8 MHz
-     - 0.018 dB
-     - -14.973 dB
-     - 0.043 dB
-   * - ss_hot
-     - fast
-     - 60.8 MHz
-     - -0.044 dB
-     - -14.953 dB
-     - 0.049 dB
-   * - ss_hot
-     - low-power
-     - 24.0 MHz
-     - -0.052 dB
-     - -14.961 dB
-     - 0.049 dB
-   * - ff_cold
-     - fast
-     - 71.7 MHz
-     - 0.034 dB
-     - -14.994 dB
-     - 0.043 dB
-   * - ff_cold
-     - low-power
-     - 29.0 MHz
-     - 0.028 dB
-     - -15.000 dB
-     - 0.043 dB
-   * - ff_hot
-     - fast
-     - 65.8 MHz
-     - -0.030 dB
+     - 76.5 to 96.7 MHz
+     - 66.2 MHz
+     - 0.002 dB
      - -15.012 dB
-     - 0.047 dB
+     - 0.0027 dB
+     - 0.062 deg
+   * - tt
+     - low-power
+     - 27.8 to 29.2 MHz
+     - 27.4 MHz
+     - -0.005 dB
+     - -15.019 dB
+     - 0.0027 dB
+     - 0.062 deg
+   * - ss_cold
+     - fast
+     - 80.4 to 101.1 MHz
+     - not run
+     - 0.021 dB
+     - -14.992 dB
+     - 0.0021 dB
+     - 0.073 deg
+   * - ss_cold
+     - low-power
+     - 27.6 to 29.2 MHz
+     - not run
+     - 0.015 dB
+     - -14.998 dB
+     - 0.0021 dB
+     - 0.073 deg
+   * - ss_hot
+     - fast
+     - 65.4 to 77.1 MHz
+     - 60.0 MHz
+     - -0.047 dB
+     - -14.986 dB
+     - 0.0087 dB
+     - 0.176 deg
+   * - ss_hot
+     - low-power
+     - 23.3 to 23.9 MHz
+     - 24.0 MHz
+     - -0.055 dB
+     - -14.994 dB
+     - 0.0087 dB
+     - 0.176 deg
+   * - ff_cold
+     - fast
+     - 90.0 to 127.0 MHz
+     - not run
+     - 0.031 dB
+     - -15.018 dB
+     - 0.0019 dB
+     - 0.071 deg
+   * - ff_cold
+     - low-power
+     - 30.4 to 33.0 MHz
+     - not run
+     - 0.025 dB
+     - -15.024 dB
+     - 0.0019 dB
+     - 0.071 deg
+   * - ff_hot
+     - fast
+     - 74.6 to 97.9 MHz
+     - not run
+     - -0.032 dB
+     - -15.043 dB
+     - 0.0032 dB
+     - 0.072 deg
    * - ff_hot
      - low-power
-     - 25.2 MHz
-     - -0.052 dB
-     - -15.035 dB
-     - 0.047 dB
+     - 25.5 to 26.6 MHz
+     - not run
+     - -0.054 dB
+     - -15.066 dB
+     - 0.0032 dB
+     - 0.072 deg
 
-The transistor circuit's least bandwidth over the states in the run named above (ac bench) is
-66.2 MHz and 27.4 MHz at tt and 60.0 MHz and 24.0 MHz at ss_hot, close to the model's.
+Both fits pass through the blocks' responses at 10 MHz, so the model holds the transistors to
+0.009 dB and 0.18 degrees there. Above 10 MHz each state's pole and zero are an extrapolation of
+that one point, and the fast range's least -3 dB frequency reads 10.3 MHz high at tt and 5.4 MHz
+high at ss_hot. Near its -3 dB frequency the fast range of the model is therefore optimistic.
+
+Each state's attenuator at tt, fast range, is given below. The low-power range's poles agree within
+0.1 MHz. A negative zero lies in the right half-plane. The buffer's pole pair is at 120.0 MHz with q = 0.787
+(fast) and 39.0 MHz with q = 0.578 (low-power).
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - gain at 10 kHz
+     - attenuator pole
+     - attenuator zero
+   * - 0
+     - 0.002 dB
+     - 76.5 MHz
+     - 613.6 MHz
+   * - 1
+     - -1.056 dB
+     - 78.8 MHz
+     - 821.7 MHz
+   * - 2
+     - -2.054 dB
+     - 84.4 MHz
+     - 824.7 MHz
+   * - 3
+     - -2.941 dB
+     - 86.3 MHz
+     - 1160.3 MHz
+   * - 4
+     - -3.991 dB
+     - 88.0 MHz
+     - 12025.3 MHz
+   * - 5
+     - -5.036 dB
+     - 88.3 MHz
+     - -2224.4 MHz
+   * - 6
+     - -5.977 dB
+     - 95.1 MHz
+     - -3865.4 MHz
+   * - 7
+     - -6.954 dB
+     - 95.2 MHz
+     - -1341.6 MHz
+   * - 8
+     - -7.975 dB
+     - 96.8 MHz
+     - -885.8 MHz
+   * - 9
+     - -9.047 dB
+     - 96.9 MHz
+     - -688.0 MHz
+   * - 10
+     - -9.985 dB
+     - 98.3 MHz
+     - -656.8 MHz
+   * - 11
+     - -11.029 dB
+     - 98.2 MHz
+     - -562.2 MHz
+   * - 12
+     - -11.974 dB
+     - 109.9 MHz
+     - -536.2 MHz
+   * - 13
+     - -13.025 dB
+     - 107.5 MHz
+     - -454.6 MHz
+   * - 14
+     - -13.972 dB
+     - 110.6 MHz
+     - -463.7 MHz
+   * - 15
+     - -15.012 dB
+     - 108.1 MHz
+     - -420.0 MHz
+
+Noise and supply current on the model against the transistors at tt, in the same run, state 0,
+are 206.3 and 205.6 uVrms (fast) and 239.2 and 239.0 uVrms (low-power) from 1 kHz to 50 MHz, with
+white densities of 31.8 and 44.0 nV/rtHz at the pair's input and flicker corners of 169 and
+98 kHz. The supply current is the analog path's quiescent current, 1.569 mA and 0.697 mA, with no
+signal and no clock.
+
+Long records
+------------
+
+`make spectrum` and `make two-tone` run the model bench at tt for the parameters and the thd bench
+at tt for the transistors' THD, and then simulate the model in the 0 dB state with 65,536 samples
+over 1009 us after 2 us of settling (coherent, no window). The figures below are from those
+targets on the tree of commit d8f4536 (2026-12-25), model figures except the transistors' THD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record at tt, 0 dB state
+     - fast
+     - low-power
+   * - THD, model, 1.0 Vpp at 1 MHz
+     - -74.4 dBc
+     - -75.2 dBc
+   * - HD2 and HD3, model
+     - -74.4 and -91.7 dBc
+     - -75.6 and -86.7 dBc
+   * - SFDR, model (at 2 MHz)
+     - 74.4 dB
+     - 75.6 dB
+   * - THD, transistors (thd bench)
+     - -62.2 dBc
+     - -63.7 dBc
+   * - IM3, model, 0.5 Vpp at 0.9881 and 1.0119 MHz each
+     - -94.2 dBc
+     - -89.2 dBc
+
+The model is about 12 dB cleaner than the transistors, because its static curve comes from the
+buffer's dc transfer, which does not carry the attenuator switches, the buffer's loop gain at
+1 MHz or the ripple on cm. Long linearity records on the model understate the distortion by that
+much.
 
 Plots
 -----
 
 `make plots` draws them with doc/plots.py from the run named above (build/signoff/maat_ladder of
-the clean clone), the sweeps and `make mc-offset`. The layout plot comes from `make layout-png`.
+the clean clone), the sweeps and `make mc-offset`. The gain plot alone is drawn with
+``doc/plots.py --only gain_states --sweeps build/sweeps/sweeps.csv``. The layout plot comes from
+`make layout-png`.
 
 .. figure:: gain_states.png
 
-   Gain of the 16 states from the preceding stage's source to out at tt, model (make sweeps).
+   Gain of the 16 states from the preceding stage's source to out at tt, and each state against its
+   own gain at 10 kHz, model (make sweeps on the tree of commit d8f4536).
 
 .. figure:: step_error.png
 

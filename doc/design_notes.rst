@@ -699,20 +699,74 @@ bench 140 CPU seconds.
 Model
 -----
 
-The model bench fits the Verilog-A model from three block simulations at the corner. The buffer
-alone, driven at cm's nominal level with its DAC and bias, gives the closed-loop gain, the dc
-output (hence the offset term), the response from 100 kHz to 1 GHz and the input capacitance at
-10 MHz. att_core with the transistor cm driver, term loaded by that capacitance, gives the gain of
-each state at 100 kHz and 10 MHz, the input resistance, cm's dc level and its impedance. The state
-gains are taken at 100 kHz. The pole pair of each range passes through the -3 dB frequency of
-attenuator and buffer together in state 0 and through their magnitude at 10 MHz.
+maat_ladder.va gives each state s of each range r its own attenuator and the range its buffer.
+The input is taken from cm's regulated level, u = v(in) - cm_ratio v(vocm), and
 
-The first fit at tt (``signoff sim``, 2026-12-24) left 0.038 dB between model and transistors at
-10 MHz, and 0.043 to 0.049 dB at the other corners. The differences follow the state (state 3
-reads 0.038 dB high, states 12 and 14 read 0.035 dB low), because each state's own loss between
-100 kHz and 10 MHz, set by its shunt-arm capacitors, is not carried: the model gives every state
-of a range the same poles, so it also gives every state the same phase. The phase spread comes
-from the transistor benches only.
+.. math::
+
+   \frac{y}{u} = g_{s,r}\,\frac{1 + s\,t_{z,s,r}}{1 + s\,t_{p,s,r}}
+   \cdot \frac{1}{1 + s/(\omega_r q_r) + (s/\omega_r)^2}
+
+   v_{out} = \mathrm{clip}_{[v_{low,r},\,v_{high,r}]}\left(G (\mathrm{cm\_ratio}\, v_{vocm} + v_{os,r})
+   + y + k_{2,r} y^2 + k_{3,r} y^3\right)
+
+The clip is a smooth minimum and maximum with a 2 mV knee. The preceding stage sees
+g_in u + c_in du/dt into cm for each state and range, cm is held at cm_ratio v(vocm) through r_cm,
+vdd carries idd of the range, and a noise source of density a_r^2 (1 + f_c,r/f) sits at the input
+of the pole pair, so it is shaped as the buffer shapes its own noise. The input is referred to the
+regulated level and not to the cm pin, because each state's fitted response already carries the
+cm driver's impedance, and the cm pin's ripple would otherwise be counted twice.
+
+The model bench fits every parameter from three simulations at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - simulation
+     - parameters
+   * - buffer alone, its input driven at cm's nominal level, with its DAC, bias and the ADC load
+     - G at 100 kHz; v_os from the dc output; the pole pair through the complex response at 10 MHz
+       (1/h = 1 - x^2 + j x/q, x = f/f0); the input capacitance at 10 MHz, which loads term in the
+       next simulation; v_low, v_high, k2 and k3 from a dc transfer of 46 points, the cubic fitted
+       where the output lies within 0.55 V of its level and checked to rise between the limits
+   * - att_core with the transistor cm driver, term loaded by that capacitance, each state and range
+     - g from v(term)/v(port) at 100 kHz times G; t_p and t_z through the same ratio at 10 MHz against
+       its 100 kHz value; g_in and c_in from the input admittance at 10 MHz; cm_ratio from cm's dc
+       level; r_cm from its impedance at 100 kHz
+   * - the whole transistor circuit in its harness
+     - idd from the operating point of each range; a and f_c from .noise over 1 kHz to 50 MHz, the
+       pair-shaped density meeting the output density at 1 kHz and the output power over the band
+
+Both fits pass through their block's response at 10 MHz, so the model meets the product of the
+block responses there exactly, and the model bench's comparison with the whole circuit at 10 MHz
+measures how well the blocks part at term and cm (the buffer's input as a capacitor, the DAC and
+the cm driver on one node, the harness). The fitted zero lies in the right half-plane at 0.42 to
+3.9 GHz for states 5 to 15, and in the left at 0.6 to 12 GHz for states 0 to 4 (tt), so each
+state's shape above about 50 MHz is an extrapolation of one point, which no check compares with
+the transistors.
+
+The first model gave every state of a range one pole pair, fitted from state 0 and its 100 kHz
+gain, and met model_gain by 0.038 to 0.049 dB with no state-to-state phase at all (the transistors
+spread 0.8 to 1.6 degrees at 10 MHz), because each state's own loss between 100 kHz and 10 MHz,
+set by its shunt-arm capacitors, was not carried. With each state's pole and zero the model bench
+reads 0.0027 dB and 0.062 degrees at tt.
+
+The dc transfer of the buffer first took 201 points. Every point falls back to source stepping,
+as every operating point of the circuit does (Convergence), so the sweep took 23 CPU seconds a
+range. 46 points give k2 within 1% and k3 within 7% of the fine sweep at tt, and the buffer
+simulation fell from 48 to 12 seconds.
+
+The pole pairs' defaults, which the logic bench runs on, had been moved to 110 MHz with q = 0.9
+to look like a fitted card. The logic bench then failed 47 of its checks, every code change rising
+0.3 to 0.8 dB above its louder end, because the pair rings on a step of the attenuator's gain. The
+defaults are back at 90 and 35 MHz with q = 0.6.
+
+The static curve comes from the buffer's dc transfer only, and it is about 12 dB cleaner than the
+transistors at 1 MHz (make spectrum at tt: THD -74.4 dBc fast and -75.2 dBc low-power on the model,
+-62.2 and -63.7 dBc in the thd bench). The attenuator switches, the buffer's loop gain at 1 MHz and
+the ripple on cm distort the transistor circuit and none of them is in a dc curve. The pending
+list holds this. A fit of k2 and k3 from a 1 MHz transient of the whole circuit would close most
+of it at about 60 CPU seconds a corner.
 
 Model in co-simulation
 ----------------------

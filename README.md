@@ -173,7 +173,7 @@ must equal a fresh run.
 |---|---|
 | cells/ | xschem leaves (att_core, buffer, cmdrv, bias, osdac) and the SPICE top level with the registers, the analog path and its loop points |
 | rtl/ | ladder_ctrl in SystemVerilog |
-| model/ | the Verilog-A model for OpenVAF and the script of `make sweeps` |
+| model/ | the Verilog-A model for OpenVAF and the scripts of `make sweeps`, `make spectrum` and `make two-tone` |
 | flow/ | ladder_ctrl through the stock OpenROAD flow on sky130hd, and the flow bench |
 | benches/ | ngspice decks, one for each group of rows, and the shared harness |
 | layout/ | Magic script that draws att_core from the kit's device generators, its flat extraction and the script that readies that netlist for the benches |
@@ -183,6 +183,7 @@ must equal a fresh run.
 | doc/ | datasheet, its plots and the scripts that make them, design review table and design notes |
 
 Outside CI, `make mc` runs 200 dies of steps and offset at their worst corners, `make sweeps` the
-model's gain and phase of every state in both ranges at every corner (build/sweeps), and `make
+model's gain and phase of every state in both ranges at every corner (build/sweeps), `make
+spectrum` and `make two-tone` long records on the model at tt (build/records), and `make
 plots` the datasheet's plots from a whole run, the sweeps and `make mc-offset` (it installs
 matplotlib from PyPI into a virtual environment under build/).
