@@ -214,13 +214,17 @@ foreach range {0 1} name $ranges {
     set gain [dict get $buffer gain_$range]
     lappend parameters vos_$name [expr {[dict get $buffer out_dc_$range]/$gain - $cm_nominal}]
 
-    lassign [fit_pole_pair_at $fit_frequency [expr {[dict get $buffer h_re_$range]/$gain}] \
-        [expr {[dict get $buffer h_im_$range]/$gain}]] f0 q
-    lappend parameters f0_$name $f0 q_$name $q
+    # the pair alone, fitted at 10 MHz, stands about 0.9 dB high at 70 MHz in the fast range, so a
+    # zero also takes the buffer's magnitude at half its own corner
     lassign [read_sweep [file join $work buffer_$range.txt]] frequencies buffer_db
     set corner [corner_frequency $frequencies $buffer_db]
+    set second [expr {$corner/2}]
+    set magnitude [expr {10**(([sweep_at $frequencies $buffer_db $second] - [lindex $buffer_db 0])/20)}]
+    lassign [fit_lead_pair $fit_frequency [expr {[dict get $buffer h_re_$range]/$gain}] \
+        [expr {[dict get $buffer h_im_$range]/$gain}] $second $magnitude] f0 q lead
+    lappend parameters f0_$name $f0 q_$name $q lead_$name $lead
     puts "range $name buffer: corner [mhz $corner] MHz, pole pair [mhz $f0] MHz q [format %.3f $q],\
-        pair corner [mhz [pair_corner $f0 $q]] MHz"
+        zero [zero_text $lead]"
 
     foreach state $states {
         set key "$range $state"
@@ -249,7 +253,7 @@ foreach range {0 1} name $ranges {
     lassign [read_sweep [file join $work noise_$range.txt]] frequencies densities
     set shaping {}
     foreach f $frequencies {
-        lappend shaping [expr {[pair_magnitude $f $f0 $q]**2}]
+        lappend shaping [expr {[lead_pair_magnitude $f $f0 $q $lead]**2}]
     }
     lassign [flicker_fit $frequencies $densities $shaping] density corner
     lappend parameters noise_$name $density corner_$name $corner idd_$name [dict get $whole idd_$range]

@@ -36,44 +36,6 @@ proc corner_frequency {frequencies magnitudes} {
     error "sweep never falls 3 dB"
 }
 
-# magnitude of 1/(1 + s/(w0 q) + (s/w0)^2) at frequency f
-proc pair_magnitude {f f0 q} {
-    set x [expr {double($f)/$f0}]
-    return [expr {1.0/sqrt((1 - $x*$x)**2 + ($x/$q)**2)}]
-}
-
-# pole pair through the -3 dB frequency f3 and the magnitude m at f, below f3
-proc fit_pole_pair {f3 f m} {
-    if {$f <= 0 || $f >= $f3} {
-        error "fit point $f must lie between 0 and the corner $f3"
-    }
-    set low 0.2
-    set high 5.0
-    foreach q [list $low $high] {
-        lappend ends [expr {[pair_magnitude $f [pair_f0 $f3 $q] $q] - $m}]
-    }
-    if {[lindex $ends 0]*[lindex $ends 1] > 0} {
-        error "no pole pair meets magnitude $m at $f with corner $f3"
-    }
-    for {set k 0} {$k < 60} {incr k} {
-        set q [expr {sqrt($low*$high)}]
-        if {[pair_magnitude $f [pair_f0 $f3 $q] $q] > $m} {
-            set high $q
-        } else {
-            set low $q
-        }
-    }
-    set q [expr {sqrt($low*$high)}]
-    return [list [pair_f0 $f3 $q] $q]
-}
-
-# natural frequency that puts the -3 dB point of a pair of quality q at f3
-proc pair_f0 {f3 q} {
-    set b [expr {1.0/($q*$q) - 2}]
-    set u [expr {(-$b + sqrt($b*$b + 4))/2}]
-    return [expr {$f3/sqrt($u)}]
-}
-
 # largest absolute difference of two equal lists
 proc worst_difference {first second} {
     if {[llength $first] != [llength $second] || [llength $first] == 0} {
@@ -188,11 +150,6 @@ Cadc out 0 2p"
 }
 
 
-# -3 dB frequency of the pair 1/(1 + s/(w0 q) + (s/w0)^2)
-proc pair_corner {f0 q} {
-    return [expr {$f0/[pair_f0 1.0 $q]}]
-}
-
 # pole pair through a complex response h = re + j im at frequency f, h normalised to 1 at low
 # frequency: 1/h = 1 - x^2 + j x/q with x = f/f0
 proc fit_pole_pair_at {f re im} {
@@ -207,6 +164,77 @@ proc fit_pole_pair_at {f re im} {
     }
     set x [expr {sqrt(1 - $inverse_re)}]
     return [list [expr {$f/$x}] [expr {$x/$inverse_im}]]
+}
+
+# magnitude of (1 + s lead)/(1 + s/(w0 q) + (s/w0)^2) at frequency f
+proc lead_pair_magnitude {f f0 q lead} {
+    set x [expr {double($f)/$f0}]
+    set zero [expr {2*acos(-1)*$f*$lead}]
+    return [expr {sqrt(1 + $zero*$zero)/sqrt((1 - $x*$x)**2 + ($x/$q)**2)}]
+}
+
+# pole pair and a real zero (1 + s lead) through a complex response h = re + j im at frequency f,
+# normalised to 1 at low frequency, with the zero set so that the magnitude at f2 is m2; a pair
+# alone that already lies at or below m2 there takes no zero
+proc fit_lead_pair {f re im f2 m2} {
+    if {$f2 <= $f || $m2 <= 0} {
+        error "second point $f2 Hz, $m2 must lie above the fit point $f Hz with a magnitude"
+    }
+    lassign [fit_pole_pair_at $f $re $im] f0 q
+    if {[lead_pair_magnitude $f2 $f0 $q 0] <= $m2} {
+        return [list $f0 $q 0.0]
+    }
+
+    # widen the zero in small steps until the magnitude is passed, then bisect
+    set omega [expr {2*acos(-1)*$f}]
+    set step [expr {0.02/(2*acos(-1)*$f2)}]
+    set low 0.0
+    set high ""
+    for {set k 1} {$k <= 500} {incr k} {
+        set lead [expr {$k*$step}]
+        if {[catch {lead_pair_at $f $re $im $omega $lead} fit]} {
+            break
+        }
+        if {[lead_pair_magnitude $f2 {*}$fit $lead] <= $m2} {
+            set high $lead
+            break
+        }
+        set low $lead
+    }
+    if {$high eq ""} {
+        error "no pole pair and zero through $re $im at $f Hz meet $m2 at $f2 Hz"
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set lead [expr {($low + $high)/2}]
+        if {[lead_pair_magnitude $f2 {*}[lead_pair_at $f $re $im $omega $lead] $lead] > $m2} {
+            set low $lead
+        } else {
+            set high $lead
+        }
+    }
+    set lead [expr {($low + $high)/2}]
+    return [list {*}[lead_pair_at $f $re $im $omega $lead] $lead]
+}
+
+# value of a sweep at frequency f, interpolated on a log frequency scale
+proc sweep_at {frequencies values f} {
+    if {[llength $frequencies] != [llength $values] || [llength $frequencies] < 2} {
+        error "sweep needs equal lists of two points or more"
+    }
+    foreach f1 [lrange $frequencies 0 end-1] f2 [lrange $frequencies 1 end] \
+            v1 [lrange $values 0 end-1] v2 [lrange $values 1 end] {
+        if {$f >= $f1 && $f <= $f2 && $f2 > $f1} {
+            return [expr {$v1 + ($v2 - $v1)*log($f/$f1)/log($f2/$f1)}]
+        }
+    }
+    error "sweep does not reach $f Hz"
+}
+
+# the pair left when the zero (1 + j omega lead) is divided out of h
+proc lead_pair_at {f re im omega lead} {
+    set zero [expr {$omega*$lead}]
+    set size [expr {1 + $zero*$zero}]
+    return [fit_pole_pair_at $f [expr {($re + $im*$zero)/$size}] [expr {($im - $re*$zero)/$size}]]
 }
 
 # pole and zero (1 + s tz)/(1 + s tp) through a complex response h = re + j im at frequency f, h

@@ -178,6 +178,10 @@ module maat_ladder_va(in, cm, out, vocm, a0, a1, a2, a3, lp, vdd, vss);
   parameter real f0_lp = 35e6 from (0:inf);
   parameter real q_lp = 0.6 from (0:inf);
 
+  // buffer's real zero of each range, as a time constant, (1 + s lead) on the pair
+  parameter real lead_fast = 0 from [0:inf);
+  parameter real lead_lp = 0 from [0:inf);
+
   // output: limits and static nonlinearity of each range, out - level = y + k2 y^2 + k3 y^3
   parameter real v_low_fast = 0;
   parameter real v_high_fast = 1.8;
@@ -207,8 +211,8 @@ module maat_ladder_va(in, cm, out, vocm, a0, a1, a2, a3, lp, vdd, vss);
   parameter real vos_lp = 0;
   parameter real r_out = 10 from (0:inf);
 
-  real threshold, gain, tp, tz, g_in, c_in, f0, q, w0, vos, v_low, v_high, k2, k3, density, corner;
-  real level, u, att, shaped, below, target;
+  real threshold, gain, tp, tz, g_in, c_in, f0, q, lead, w0, vos, v_low, v_high, k2, k3, density, corner;
+  real level, u, att, buffered, shaped, below, target;
   integer state, fast;
 
   analog begin
@@ -259,6 +263,7 @@ module maat_ladder_va(in, cm, out, vocm, a0, a1, a2, a3, lp, vdd, vss);
     end
     f0 = fast ? f0_fast : f0_lp;
     q = fast ? q_fast : q_lp;
+    lead = fast ? lead_fast : lead_lp;
     vos = fast ? vos_fast : vos_lp;
     v_low = fast ? v_low_fast : v_low_lp;
     v_high = fast ? v_high_fast : v_high_lp;
@@ -293,9 +298,12 @@ module maat_ladder_va(in, cm, out, vocm, a0, a1, a2, a3, lp, vdd, vss);
     I(y) <+ ddt(V(y)) - w0*V(dy);
     I(dy) <+ ddt(V(dy)) - w0*(att + V(hiss) - V(y) - V(dy)/q);
 
+    // buffer's zero, (1 + s lead) on the pair
+    buffered = V(y) + lead*w0*V(dy);
+
     // buffer referred to vss: cm level and offset, then the static curve and the limits as a
     // smooth minimum and maximum
-    shaped = gain_dc*(level + vos) + V(y) + k2*V(y)*V(y) + k3*V(y)*V(y)*V(y);
+    shaped = gain_dc*(level + vos) + buffered + k2*buffered*buffered + k3*buffered*buffered*buffered;
     below = 0.5*(shaped + v_high - sqrt((shaped - v_high)*(shaped - v_high) + knee*knee));
     target = 0.5*(below + v_low + sqrt((below - v_low)*(below - v_low) + knee*knee));
     I(out, vss) <+ (V(out, vss) - target)/r_out;

@@ -37,25 +37,6 @@ test corner_unequal {lists of different length fail} -body {
     corner_frequency {1e5 1e6 1e7} {0 -1}
 } -returnCodes error -match glob -result {sweep needs*}
 
-test pair_known {a pair fitted to its own magnitudes gives back f0 and q} -body {
-    set f0 80e6
-    set q 0.9
-    set u [expr {1.0/($q*$q) - 2}]
-    set x2 [expr {(-$u + sqrt($u*$u + 4))/2}]
-    set exact [expr {$f0*sqrt($x2)}]
-    lassign [fit_pole_pair $exact 10e6 [pair_magnitude 10e6 $f0 $q]] fit_f0 fit_q
-    list [expr {abs($fit_f0/$f0 - 1) < 1e-4}] [expr {abs($fit_q/$q - 1) < 1e-3}]
-} -result {1 1}
-
-test pair_real_poles {a low q is told from a high one} -body {
-    lassign [fit_pole_pair 50e6 10e6 [pair_magnitude 10e6 [pair_f0 50e6 0.4] 0.4]] f0 q
-    expr {abs($q - 0.4) < 1e-3}
-} -result 1
-
-test pair_outside {a fit point above the corner fails} -body {
-    fit_pole_pair 50e6 60e6 0.5
-} -returnCodes error -match glob -result {fit point*}
-
 test worst_both_orders {the largest difference whichever list comes first} -body {
     list [worst_difference {1.0 2.0 3.0} {1.0 2.5 2.9}] [worst_difference {1.0 2.5 2.9} {1.0 2.0 3.0}]
 } -result {0.5 0.5}
@@ -126,10 +107,6 @@ test sweep_garbled {a line of three columns fails} -body {
     read_sweep $path
 } -returnCodes error -match glob -result {unreadable sweep line*}
 
-test pair_corner_flat {a pair of q 1/sqrt(2) falls 3 dB at its own f0} -body {
-    expr {abs([pair_corner 50e6 [expr {sqrt(0.5)}]]/50e6 - 1) < 1e-9}
-} -result 1
-
 test pair_at_known {a pair fitted to its own complex response gives back f0 and q} -body {
     set x [expr {10e6/120e6}]
     set q 0.8
@@ -157,6 +134,61 @@ test pair_at_leading {a response that leads in phase is no pole pair} -body {
 test pair_at_garbled {a response that is not a number fails} -body {
     fit_pole_pair_at 10e6 abc 0.1
 } -returnCodes error -match glob -result *
+
+test lead_magnitude_known {magnitude of a pair and zero at the pair's own frequency} -body {
+    list [format %.6f [lead_pair_magnitude 1e8 1e8 0.5 0]] \
+        [format %.6f [lead_pair_magnitude 1e8 1e8 0.5 [expr {1/(2*acos(-1)*1e8)}]]]
+} -result {0.500000 0.707107}
+
+# complex response of (1 + s lead)/(1 + s/(w0 q) + (s/w0)^2) at f
+proc lead_pair_response {f f0 q lead} {
+    set x [expr {double($f)/$f0}]
+    set zero [expr {2*acos(-1)*$f*$lead}]
+    set dr [expr {1 - $x*$x}]
+    set di [expr {$x/$q}]
+    set size [expr {$dr*$dr + $di*$di}]
+    return [list [expr {($dr + $zero*$di)/$size}] [expr {($zero*$dr - $di)/$size}]]
+}
+
+test lead_pair_known {pair and zero from the response at 10 MHz and the magnitude at 60 MHz} -body {
+    lassign [lead_pair_response 10e6 85e6 0.69 1e-9] re im
+    set m2 [lead_pair_magnitude 60e6 85e6 0.69 1e-9]
+    lmap value [fit_lead_pair 10e6 $re $im 60e6 $m2] {format %.4g $value}
+} -result {8.5e+07 0.69 1e-09}
+
+test lead_pair_factor_two {a zero twice as slow is told} -body {
+    lassign [lead_pair_response 10e6 85e6 0.69 2e-9] re im
+    set m2 [lead_pair_magnitude 60e6 85e6 0.69 2e-9]
+    format %.4g [lindex [fit_lead_pair 10e6 $re $im 60e6 $m2] 2]
+} -result 2e-09
+
+test lead_pair_none {a pair that already lies below the second magnitude takes no zero} -body {
+    lassign [lead_pair_response 10e6 85e6 0.69 0] re im
+    set m2 [expr {1.01*[lead_pair_magnitude 60e6 85e6 0.69 0]}]
+    lmap value [fit_lead_pair 10e6 $re $im 60e6 $m2] {format %.4g $value}
+} -result {8.5e+07 0.69 0}
+
+test lead_pair_unreachable {a magnitude that no zero reaches fails} -body {
+    lassign [lead_pair_response 10e6 85e6 0.69 0] re im
+    fit_lead_pair 10e6 $re $im 60e6 1e-6
+} -returnCodes error -match glob -result {no pole pair and zero*}
+
+test lead_pair_order {a second point below the fit point fails} -body {
+    fit_lead_pair 10e6 0.99 -0.1 5e6 0.9
+} -returnCodes error -match glob -result {second point*}
+
+test sweep_at_known {a value between points on a log scale} -body {
+    list [format %.4f [sweep_at {1e6 1e7 1e8} {0 -10 -30} [expr {sqrt(10)*1e6}]]] \
+        [format %.4f [sweep_at {1e6 1e7 1e8} {0 -10 -30} 1e8]]
+} -result {-5.0000 -30.0000}
+
+test sweep_at_outside {a frequency beyond the sweep fails} -body {
+    sweep_at {1e6 1e7} {0 -10} 2e7
+} -returnCodes error -match glob -result {sweep does not reach*}
+
+test sweep_at_unequal {lists of different length fail} -body {
+    sweep_at {1e6 1e7} {0} 2e6
+} -returnCodes error -match glob -result {sweep needs*}
 
 test pole_zero_known {pole and zero from their own response} -body {
     set omega [expr {2*acos(-1)*10e6}]
@@ -254,7 +286,7 @@ proc noise_spectrum {white corner f0 q} {
     set shaping {}
     for {set k 0} {$k <= 47} {incr k} {
         set f [expr {1e3*10**($k/10.0)}]
-        set pair [expr {[pair_magnitude $f $f0 $q]**2}]
+        set pair [expr {[lead_pair_magnitude $f $f0 $q 0]**2}]
         lappend frequencies $f
         lappend shaping $pair
         lappend densities [expr {sqrt($white*$white*(1 + $corner/$f)*$pair)}]
