@@ -236,8 +236,8 @@ Model
 
 maat_ladder.va (OpenVAF) stands for the analog path from its pins. It reads a3..a0 and lp
 against vdd/2. Each state of each range has its own low-frequency gain and its attenuator's pole
-and zero, followed by the range's buffer pole pair, and its own input conductance and capacitance
-at ``in``. The output sits at the buffer's gain times cm's regulated level plus the range's
+and zero, followed by the range's buffer pole pair and zero, and its own input conductance and
+capacitance at ``in``. The output sits at the buffer's gain times cm's regulated level plus the range's
 offset, follows a static curve with second- and third-order terms and is limited to the range of
 the buffer's dc transfer. Each range has an output noise density with a flicker corner and a
 supply current. cm is held at its regulated level through a small resistance. Every parameter
@@ -251,11 +251,10 @@ The model bench compares gain and phase with the whole transistor circuit (att_c
 at 10 MHz in every state of both ranges. `make sweeps` runs the model bench at each corner and
 sweeps all 16 states in both ranges from 10 kHz to 200 MHz on the model (build/sweeps/sweeps.csv,
 each state's pole and zero in build/sweeps/poles.txt). The table below is from that run on the
-tree of commit d8f4536 (2026-12-25). The -3 dB frequencies (from the least to the most over the
+tree of commit c062118 (2026-12-25). The -3 dB frequencies (from the least to the most over the
 states) and the gains at 10 kHz, from the preceding stage's source to out, are model figures. The
-transistors' least -3 dB frequency comes from the ac bench on the same tree, run at tt and ss_hot
-only. The last two columns are the model bench's worst differences from the transistors over the
-states of both ranges.
+transistors' least -3 dB frequency comes from the ac bench on the same tree. The last two columns
+are the model bench's worst differences from the transistors over the states of both ranges.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +269,7 @@ states of both ranges.
      - phase, model against transistors
    * - tt
      - fast
-     - 76.5 to 96.7 MHz
+     - 64.3 to 76.2 MHz
      - 66.2 MHz
      - 0.002 dB
      - -15.012 dB
@@ -278,7 +277,7 @@ states of both ranges.
      - 0.062 deg
    * - tt
      - low-power
-     - 27.8 to 29.2 MHz
+     - 26.7 to 27.9 MHz
      - 27.4 MHz
      - -0.005 dB
      - -15.019 dB
@@ -286,23 +285,23 @@ states of both ranges.
      - 0.062 deg
    * - ss_cold
      - fast
-     - 80.4 to 101.1 MHz
-     - not run
+     - 66.1 to 79.4 MHz
+     - 68.5 MHz
      - 0.021 dB
      - -14.992 dB
      - 0.0021 dB
      - 0.073 deg
    * - ss_cold
      - low-power
-     - 27.6 to 29.2 MHz
-     - not run
+     - 27.1 to 28.7 MHz
+     - 27.7 MHz
      - 0.015 dB
      - -14.998 dB
      - 0.0021 dB
      - 0.073 deg
    * - ss_hot
      - fast
-     - 65.4 to 77.1 MHz
+     - 57.6 to 65.1 MHz
      - 60.0 MHz
      - -0.047 dB
      - -14.986 dB
@@ -318,32 +317,32 @@ states of both ranges.
      - 0.176 deg
    * - ff_cold
      - fast
-     - 90.0 to 127.0 MHz
-     - not run
+     - 70.9 to 90.3 MHz
+     - 71.1 MHz
      - 0.031 dB
      - -15.018 dB
      - 0.0019 dB
      - 0.071 deg
    * - ff_cold
      - low-power
-     - 30.4 to 33.0 MHz
-     - not run
+     - 28.2 to 30.0 MHz
+     - 29.0 MHz
      - 0.025 dB
      - -15.024 dB
      - 0.0019 dB
      - 0.071 deg
    * - ff_hot
      - fast
-     - 74.6 to 97.9 MHz
-     - not run
+     - 63.6 to 76.4 MHz
+     - 65.4 MHz
      - -0.032 dB
      - -15.043 dB
      - 0.0032 dB
      - 0.072 deg
    * - ff_hot
      - low-power
-     - 25.5 to 26.6 MHz
-     - not run
+     - 24.3 to 25.2 MHz
+     - 25.2 MHz
      - -0.054 dB
      - -15.066 dB
      - 0.0032 dB
@@ -351,12 +350,15 @@ states of both ranges.
 
 Both fits pass through the blocks' responses at 10 MHz, so the model holds the transistors to
 0.009 dB and 0.18 degrees there. Above 10 MHz each state's pole and zero are an extrapolation of
-that one point, and the fast range's least -3 dB frequency reads 10.3 MHz high at tt and 5.4 MHz
-high at ss_hot. Near its -3 dB frequency the fast range of the model is therefore optimistic.
+that one point, and the buffer's zero is set by its magnitude at half its own -3 dB frequency.
+The model's least -3 dB frequency lies 0.2 to 2.4 MHz below the transistors' in the fast range and
+0.4 to 0.9 MHz below in the low-power range. State by state at tt, the fast range's model reads
+from 2.8 MHz below to 6.6 MHz above the ac bench, the most in state 15 (75.8 against 69.2 MHz),
+because the attenuator of the highest states falls faster above 50 MHz than its pole and zero.
 
 Each state's attenuator at tt, fast range, is given below. The low-power range's poles agree within
-0.1 MHz. A negative zero lies in the right half-plane. The buffer's pole pair is at 120.0 MHz with q = 0.787
-(fast) and 39.0 MHz with q = 0.578 (low-power).
+0.1 MHz. A negative zero lies in the right half-plane. The buffer has its pole pair at 85.2 MHz with q = 0.691
+and a zero at 155.1 MHz (fast), and 35.0 MHz with q = 0.599 and a zero at 281.4 MHz (low-power).
 
 .. list-table::
    :header-rows: 1
@@ -430,10 +432,9 @@ Each state's attenuator at tt, fast range, is given below. The low-power range's
      - 108.1 MHz
      - -420.0 MHz
 
-Noise and supply current on the model against the transistors at tt, in the same run, state 0,
-are 206.3 and 205.6 uVrms (fast) and 239.2 and 239.0 uVrms (low-power) from 1 kHz to 50 MHz, with
-white densities of 31.8 and 44.0 nV/rtHz at the pair's input and flicker corners of 169 and
-98 kHz. The supply current is the analog path's quiescent current, 1.569 mA and 0.697 mA, with no
+Noise on the model against the transistors at tt, in the same run, state 0, is 206.3 and
+205.6 uVrms (fast) and 239.1 and 239.0 uVrms (low-power) from 1 kHz to 50 MHz, with white
+densities of 31.9 and 44.6 nV/rtHz at the pair's input and flicker corners of 168 and 95 kHz. The supply current is the analog path's quiescent current, 1.569 mA and 0.697 mA, with no
 signal and no clock.
 
 Long records
@@ -442,7 +443,7 @@ Long records
 `make spectrum` and `make two-tone` run the model bench at tt for the parameters and the thd bench
 at tt for the transistors' THD, and then simulate the model in the 0 dB state with 65,536 samples
 over 1009 us after 2 us of settling (coherent, no window). The figures below are from those
-targets on the tree of commit d8f4536 (2026-12-25), model figures except the transistors' THD.
+targets on the tree of commit c062118 (2026-12-25), model figures except the transistors' THD.
 
 .. list-table::
    :header-rows: 1
@@ -482,7 +483,7 @@ the clean clone), the sweeps and `make mc-offset`. The gain plot alone is drawn 
 .. figure:: gain_states.png
 
    Gain of the 16 states from the preceding stage's source to out at tt, and each state against its
-   own gain at 10 kHz, model (make sweeps on the tree of commit d8f4536).
+   own gain at 10 kHz, model (make sweeps on the tree of commit c062118).
 
 .. figure:: step_error.png
 

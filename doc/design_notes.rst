@@ -705,7 +705,7 @@ The input is taken from cm's regulated level, u = v(in) - cm_ratio v(vocm), and
 .. math::
 
    \frac{y}{u} = g_{s,r}\,\frac{1 + s\,t_{z,s,r}}{1 + s\,t_{p,s,r}}
-   \cdot \frac{1}{1 + s/(\omega_r q_r) + (s/\omega_r)^2}
+   \cdot \frac{1 + s\,t_{lead,r}}{1 + s/(\omega_r q_r) + (s/\omega_r)^2}
 
    v_{out} = \mathrm{clip}_{[v_{low,r},\,v_{high,r}]}\left(G (\mathrm{cm\_ratio}\, v_{vocm} + v_{os,r})
    + y + k_{2,r} y^2 + k_{3,r} y^3\right)
@@ -725,9 +725,9 @@ The model bench fits every parameter from three simulations at the corner.
    * - simulation
      - parameters
    * - buffer alone, its input driven at cm's nominal level, with its DAC, bias and the ADC load
-     - G at 100 kHz; v_os from the dc output; the pole pair through the complex response at 10 MHz
-       (1/h = 1 - x^2 + j x/q, x = f/f0); the input capacitance at 10 MHz, which loads term in the
-       next simulation; v_low, v_high, k2 and k3 from a dc transfer of 46 points, the cubic fitted
+     - G at 100 kHz; v_os from the dc output; the pole pair and the zero t_lead through the complex
+       response at 10 MHz and the magnitude at half the buffer's own -3 dB frequency; the input
+       capacitance at 10 MHz, which loads term in the next simulation; v_low, v_high, k2 and k3 from a dc transfer of 46 points, the cubic fitted
        where the output lies within 0.55 V of its level and checked to rise between the limits
    * - att_core with the transistor cm driver, term loaded by that capacitance, each state and range
      - g from v(term)/v(port) at 100 kHz times G; t_p and t_z through the same ratio at 10 MHz against
@@ -737,13 +737,26 @@ The model bench fits every parameter from three simulations at the corner.
      - idd from the operating point of each range; a and f_c from .noise over 1 kHz to 50 MHz, the
        pair-shaped density meeting the output density at 1 kHz and the output power over the band
 
+For a given zero the pair follows from the response at 10 MHz divided by the zero (1/h = 1 - x^2 +
+j x/q, x = f/f0). The zero is widened from none until the magnitude at the second point is met,
+and a range whose pair alone already lies at or below it takes none.
+
 Both fits pass through their block's response at 10 MHz, so the model meets the product of the
 block responses there exactly, and the model bench's comparison with the whole circuit at 10 MHz
 measures how well the blocks part at term and cm (the buffer's input as a capacitor, the DAC and
 the cm driver on one node, the harness). The fitted zero lies in the right half-plane at 0.42 to
 3.9 GHz for states 5 to 15, and in the left at 0.6 to 12 GHz for states 0 to 4 (tt), so each
-state's shape above about 50 MHz is an extrapolation of one point, which no check compares with
-the transistors.
+state's shape above about 50 MHz is an extrapolation of one point. No check in CI compares the
+model with the transistors away from 10 MHz.
+
+The buffer's pole pair alone, fitted at 10 MHz, put the fast range's corner at 132 MHz against the
+buffer's own 120 MHz and stood 0.9 dB high at 70 MHz, where the whole circuit falls 3 dB, because
+the buffer rises 0.011 dB at 10 MHz and then falls faster than a pair of that phase. The model's
+-3 dB frequencies in the fast range then read 76.5 to 96.7 MHz over the states at tt against 66.2
+to 74.3 MHz in the ac bench. The zero t_lead, set by the magnitude at half the buffer's corner,
+moves them to 64.3 to 76.2 MHz (make sweeps and the ac bench at tt on the tree of commit c062118),
+within 2.8 MHz below and 6.6 MHz above each state's transistor figure. The rest is the highest
+states' attenuator, which falls faster above 50 MHz than its pole and zero.
 
 The first model gave every state of a range one pole pair, fitted from state 0 and its 100 kHz
 gain, and met model_gain by 0.038 to 0.049 dB with no state-to-state phase at all (the transistors

@@ -182,7 +182,7 @@ module maat_ladder_va(in, cm, out, vocm, a0, a1, a2, a3, lp, vdd, vss);
   parameter real lead_fast = 0 from [0:inf);
   parameter real lead_lp = 0 from [0:inf);
 
-  // output: limits and static nonlinearity of each range, out - level = y + k2 y^2 + k3 y^3
+  // output: limits and static curve of each range, out - level = b + k2 b^2 + k3 b^3 of the buffered b
   parameter real v_low_fast = 0;
   parameter real v_high_fast = 1.8;
   parameter real k2_fast = 0;
