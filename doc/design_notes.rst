@@ -774,6 +774,11 @@ to look like a fitted card. The logic bench then failed 47 of its checks, every 
 0.3 to 0.8 dB above its louder end, because the pair rings on a step of the attenuator's gain. The
 defaults are back at 90 and 35 MHz with q = 0.6.
 
+The model bench took 56.4 CPU seconds at tt and 49.5 at ss_hot, against 43.5 and 42.7 before
+each state had its own pole (``/usr/bin/time -v signoff sim`` at each corner, user plus system).
+Most of the rise is the whole circuit's noise and supply run, which needs gmin stepping, so the
+whole CI grows by about one CPU minute over the five corners.
+
 The static curve comes from the buffer's dc transfer only, and it is about 12 dB cleaner than the
 transistors at 1 MHz (make spectrum at tt: THD -74.4 dBc fast and -75.2 dBc low-power on the model,
 -62.2 and -63.7 dBc in the thd bench). The attenuator switches, the buffer's loop gain at 1 MHz and
