@@ -776,8 +776,9 @@ defaults are back at 90 and 35 MHz with q = 0.6.
 
 The model bench took 56.4 CPU seconds at tt and 49.5 at ss_hot, against 43.5 and 42.7 before
 each state had its own pole (``/usr/bin/time -v signoff sim`` at each corner, user plus system).
-Most of the rise is the whole circuit's noise and supply run, which needs gmin stepping, so the
-whole CI grows by about one CPU minute over the five corners.
+The buffer's dc transfer adds about 9 seconds and the whole circuit's noise and supply run, which
+needs gmin stepping, about 5 seconds at tt, so the whole CI grows by about one CPU minute over the
+five corners.
 
 The static curve comes from the buffer's dc transfer only, and it is about 12 dB cleaner than the
 transistors at 1 MHz (make spectrum at tt: THD -74.4 dBc fast and -75.2 dBc low-power on the model,
