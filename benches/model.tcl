@@ -204,8 +204,8 @@ set whole [read_figures $output {idd_0 idd_1 noise_uvrms_0 noise_uvrms_1}]
 set whole_db [read_table $output high {0 1} $states]
 set whole_deg [read_table $output phase {0 1} $states]
 
-# parameters: the buffer's pole pair through its response at the fit frequency, each state's gain
-# at 100 kHz, its pole and zero through its response at the fit frequency and its input admittance
+# parameters: the buffer's pole pair and zero, each state's gain at 100 kHz, its pole and zero
+# through its response at the fit frequency and its input admittance
 set vocm $env(SIGNOFF_VOCM)
 set parameters [list cm_ratio [expr {[dict get $attenuator cm_dc]/$vocm}] \
     r_cm [expr {max(1e-3, [dict get $attenuator zcm])}] gain_dc [dict get $buffer gain_0]]
@@ -255,10 +255,10 @@ foreach range {0 1} name $ranges {
     foreach f $frequencies {
         lappend shaping [expr {[lead_pair_magnitude $f $f0 $q $lead]**2}]
     }
-    lassign [flicker_fit $frequencies $densities $shaping] density corner
-    lappend parameters noise_$name $density corner_$name $corner idd_$name [dict get $whole idd_$range]
+    lassign [flicker_fit $frequencies $densities $shaping] density flicker
+    lappend parameters noise_$name $density corner_$name $flicker idd_$name [dict get $whole idd_$range]
     puts "range $name noise: [format %.2f [expr {1e9*$density}]] nV/rtHz white, flicker corner\
-        [format %.1f [expr {$corner/1e3}]] kHz, [format %.1f [dict get $whole noise_uvrms_$range]] uVrms\
+        [format %.1f [expr {$flicker/1e3}]] kHz, [format %.1f [dict get $whole noise_uvrms_$range]] uVrms\
         from [format %g [lindex $noise_band 0]] to [format %g [lindex $noise_band 1]] Hz"
     puts "range $name supply: [format %.4f [expr {1e3*[dict get $whole idd_$range]}]] mA"
 }
