@@ -727,8 +727,9 @@ The model bench fits every parameter from three simulations at the corner.
    * - buffer alone, its input driven at cm's nominal level, with its DAC, bias and the ADC load
      - G at 100 kHz; v_os from the dc output; the pole pair and the zero t_lead through the complex
        response at 10 MHz and the magnitude at half the buffer's own -3 dB frequency; the input
-       capacitance at 10 MHz, which loads term in the next simulation; v_low, v_high, k2 and k3 from a dc transfer of 46 points, the cubic fitted
-       where the output lies within 0.55 V of its level and checked to rise between the limits
+       capacitance at 10 MHz, which loads term in the next simulation; v_low, v_high, k2 and k3
+       from a dc transfer of 46 points, the cubic fitted where the output lies within 0.55 V of its
+       level and checked to rise between the limits
    * - att_core with the transistor cm driver, term loaded by that capacitance, each state and range
      - g from v(term)/v(port) at 100 kHz times G; t_p and t_z through the same ratio at 10 MHz against
        its 100 kHz value; g_in and c_in from the input admittance at 10 MHz; cm_ratio from cm's dc
