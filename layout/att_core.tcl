@@ -14,15 +14,22 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+set via_layers {mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
+
 # a via with its two metals, centred on (x, y)
 proc via {type x y} {
     set size [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $type]
-    set layers [dict get {mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $type]
     set h [expr {$size / 2.0}]
     set x [expr {round($x * 200) / 200.0}]
     set y [expr {round($y * 200) / 200.0}]
-    foreach layer $layers { rect $layer [expr {$x - $h - 0.06}] [expr {$y - $h - 0.06}] [expr {$x + $h + 0.06}] [expr {$y + $h + 0.06}] }
+    foreach layer [dict get $::via_layers $type] { rect $layer [expr {$x - $h - 0.06}] [expr {$y - $h - 0.06}] [expr {$x + $h + 0.06}] [expr {$y + $h + 0.06}] }
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# a via area, which magic writes as an array of cuts
+proc via_area {type x1 y1 x2 y2} {
+    foreach layer [dict get $::via_layers $type] { rect $layer [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}] }
+    rect $type $x1 $y1 $x2 $y2
 }
 
 proc label_port {name layer x y} {
@@ -38,6 +45,12 @@ proc place {generator name x y parameters} {
     magic::gencell sky130::$generator $name {*}$p
     select cell $name
     set b [box values]
+    # the generators do not all put the cell's left edge at the box
+    set shift [expr {[u $x] - [lindex $b 0]}]
+    if {$shift != 0} {
+        move e $shift
+        set b [box values]
+    }
     select clear
     return [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
 }
@@ -66,25 +79,65 @@ set group_nets {
     Rb2a1 {p3 m2} Rb2b1 {m2 term} Rb2s1 {m2 b2s_0} Rb2s2 {b2s_0 x2}
 }
 
+# units of each group as the synthesis quantised them (synth/att_synth.out)
+set group_units {
+    Rs 2 Rt 2
+    Rb1a 27 Rb1b 27 Rb1s1a 1 Rb1s1b 1 Rb1s2 9 Rb1s3 13
+    Rb4a1 17 Rb4a2 17 Rb4b1 17 Rb4b2 17 Rb4s1 2 Rb4s2 3 Rb4s3 4
+    Rb8a1 5 Rb8a2 24 Rb8b1 5 Rb8b2 24 Rb8s1 4 Rb8s2 5 Rb8s3 10
+    Rb2a1 49 Rb2b1 49 Rb2s1 1 Rb2s2 19
+}
+
+# groups that each kind of row holds
+set row_kinds {
+    bit1a {Rs Rb1a Rb1b Rb1s1a Rb1s2 Rb1s3}
+    bit1b {Rs Rb1a Rb1b Rb1s1b Rb1s2 Rb1s3}
+    bit4a {Rb4a1 Rb4a2 Rb4b1 Rb4b2 Rb4s1 Rb4s2 Rb4s3}
+    bit4b {Rb4a1 Rb4a2 Rb4b1 Rb4b2 Rb4s1 Rb4s2 Rb4s3}
+    bit8a {Rb8a1 Rb8a2 Rb8b1 Rb8b2 Rb8s1 Rb8s2 Rb8s3}
+    bit8b {Rb8a1 Rb8a2 Rb8b1 Rb8b2 Rb8s1 Rb8s2 Rb8s3}
+    bit2a {Rb2a1 Rb2b1 Rb2s2}
+    bit2m {Rt Rb2a1 Rb2b1 Rb2s1 Rb2s2}
+    bit2b {Rb2a1 Rb2b1 Rb2s2}
+}
+
 # nets on the upper pads of each kind of row; the others are on the lower pads
 set upper_nets {
     bit1a {m1 in b1s_1 x1} bit1b {m1 in b1s_0 b1s_2}
-    bit4 {m4 p1 p2 b4s_1} bit8 {m8 p2 p3 b8s_1}
-    bit2 {m2 x2 cm}
+    bit4a {m4 p1 p2 b4s_1} bit4b {m4 p1 p2 b4s_1}
+    bit8a {m8 p2 p3 b8s_1} bit8b {m8 p2 p3 b8s_1}
+    bit2a {m2 x2 cm} bit2m {m2 x2 cm} bit2b {m2 x2 cm}
 }
 
-# row contents, split between mirrored rows
-set row_groups {
-    bit1a {Rb1a 14 Rb1b 13 Rb1s1a 1 Rb1s2 5 Rb1s3 6 Rs 1}
-    bit1b {Rb1a 13 Rb1b 14 Rb1s1b 1 Rb1s2 4 Rb1s3 7 Rs 1}
-    bit4a {Rb4a1 9 Rb4a2 8 Rb4b1 9 Rb4b2 8 Rb4s1 1 Rb4s2 2 Rb4s3 2}
-    bit4b {Rb4a1 8 Rb4a2 9 Rb4b1 8 Rb4b2 9 Rb4s1 1 Rb4s2 1 Rb4s3 2}
-    bit8a {Rb8a1 3 Rb8a2 12 Rb8b1 2 Rb8b2 12 Rb8s1 2 Rb8s2 3 Rb8s3 5}
-    bit8b {Rb8a1 2 Rb8a2 12 Rb8b1 3 Rb8b2 12 Rb8s1 2 Rb8s2 2 Rb8s3 5}
-    bit2a {Rb2a1 17 Rb2b1 16 Rb2s2 7}
-    bit2m {Rb2a1 16 Rb2b1 16 Rb2s1 1 Rb2s2 5 Rt 2}
-    bit2b {Rb2a1 16 Rb2b1 17 Rb2s2 7}
+# each unit goes to the holding row with the most room left, ties in turn, so the
+# mirrored rows of a bit split every group within one unit
+proc deal_units {} {
+    set room {}
+    dict for {kind groups} $::row_kinds { dict set room $kind $::columns }
+    set dealt {}
+    set turn 0
+    dict for {group count} $::group_units {
+        set holders {}
+        dict for {kind groups} $::row_kinds { if {$group in $groups} { lappend holders $kind } }
+        if {$holders eq ""} { error "group $group is in no row" }
+        for {set k 0} {$k < $count} {incr k} {
+            set best ""
+            set n [llength $holders]
+            for {set o 0} {$o < $n} {incr o} {
+                set kind [lindex $holders [expr {($turn + $o) % $n}]]
+                if {$best eq "" || [dict get $room $kind] > [dict get $room $best]} { set best $kind }
+            }
+            incr turn
+            if {[dict get $room $best] <= 0} { error "no room left for the units of $group" }
+            dict incr room $best -1
+            set have [expr {[dict exists $dealt $best $group] ? [dict get $dealt $best $group] : 0}]
+            dict set dealt $best $group [expr {$have + 1}]
+        }
+    }
+    return $dealt
 }
+set row_groups [deal_units]
+dict for {kind groups} $row_groups { puts "row $kind: $groups" }
 
 # units spread evenly along the row, each group in proportion
 proc interleave {groups} {
@@ -102,7 +155,8 @@ proc interleave {groups} {
 }
 
 # a row of interleaved units as {upper lower} net pairs
-proc bit_row {kind upper} {
+proc bit_row {kind} {
+    set upper [dict get $::upper_nets $kind]
     set units {}
     foreach group [interleave [dict get $::row_groups $kind]] {
         lassign [dict get $::group_nets $group] a b
@@ -141,17 +195,11 @@ set trim_b [concat [chain [lrange $t0 20 end] 1] \
     [chain [nodes n81 t1_ 0 18 ""] 0] [parallel 2 t1_18 x8]]
 
 set row_units [list \
-    [bit_row bit2a [dict get $upper_nets bit2]] \
-    [bit_row bit1a [dict get $upper_nets bit1a]] \
-    [bit_row bit4a [dict get $upper_nets bit4]] \
-    [bit_row bit8a [dict get $upper_nets bit8]] \
+    [bit_row bit2a] [bit_row bit1a] [bit_row bit4a] [bit_row bit8a] \
     $trim_a \
-    [bit_row bit2m [dict get $upper_nets bit2]] \
+    [bit_row bit2m] \
     $trim_b \
-    [lreverse [bit_row bit8b [dict get $upper_nets bit8]]] \
-    [lreverse [bit_row bit4b [dict get $upper_nets bit4]]] \
-    [lreverse [bit_row bit1b [dict get $upper_nets bit1b]]] \
-    [lreverse [bit_row bit2b [dict get $upper_nets bit2]]]]
+    [lreverse [bit_row bit8b]] [lreverse [bit_row bit4b]] [lreverse [bit_row bit1b]] [lreverse [bit_row bit2b]]]
 
 # the whole grid, ring included, as {upper lower} per unit
 set grid {}
@@ -170,130 +218,194 @@ for {set j 0} {$j < $rows + 2} {incr j} {
 
 proc local_net {net} { expr {[regexp {^t[0-2]_[0-9]+$} $net] && $net ne "t0_19"} }
 
-set left_buses {in p0 b1s_0 b1s_1 b1s_2 b4a_0 b4b_0 b4s_0 b4s_1 b8a_0 b8b_0 b8s_0 b8s_1 t0_19 b2s_0}
-set right_buses {m1 p1 x1 m4 p2 x4 m8 p3 x8 n80 n81 n82 m2 term x2 cm}
+# row tracks
+# Every row has the same four track slots above and below, each drawn on metal2 and metal3
+# stitched together, and every unit the same two metal1 straps down to the last slot, so
+# each unit body sees the same metal. A slot that no net takes is tied to vss at the ring.
+set slots 4
+set track_width 1.3
+set track_pitch 1.45
+set slot_metal3 1.1
 set pad_half 0.655
-set bus_pitch 1.8
-set bus_width 1.0
-set track_width 1.0
-set track_pitch 1.4
+set upper_pad {9.765 11.87}
+set lower_pad {0.29 2.395}
 
-proc bus_x {net} {
-    set k [lsearch $::left_buses $net]
-    if {$k >= 0} { return [expr {[column_x 0] - $::pad_half - 2.0 - $k * $::bus_pitch}] }
-    set k [lsearch $::right_buses $net]
-    if {$k < 0} { error "net $net has no bus" }
-    return [expr {[column_x [expr {$::columns + 1}]] + $::pad_half + 2.0 + $k * $::bus_pitch}]
+proc slot_y {side k} {
+    if {$side eq "up"} {
+        return [expr {[lindex $::upper_pad 1] - $::track_width / 2.0 - $k * $::track_pitch}]
+    }
+    expr {[lindex $::lower_pad 0] + $::track_width / 2.0 + $k * $::track_pitch}
+}
+set reach_up [expr {[slot_y up [expr {$slots - 1}]] - $track_width / 2.0}]
+set reach_low [expr {[slot_y low [expr {$slots - 1}]] + $track_width / 2.0}]
+set array_left [expr {[column_x 0] - $pad_half}]
+set array_right [expr {[column_x [expr {$columns + 1}]] + $pad_half}]
+
+# buses beside the array, nearest first; the arms' own nets are wide and nearest
+set left_buses {p1 p2 p3 in p0 b4a_0 b4b_0 b8a_0 b8b_0 b1s_0 b1s_1 b1s_2 b4s_0 b4s_1 b8s_0 b8s_1 b2s_0 t0_19}
+set right_buses {x8 cm m8 x4 m4 x2 x1 term m2 m1 n80 n81 n82}
+set bus_widths {p1 3.0 p2 3.0 p3 3.0 x1 3.0 x2 3.0 x4 3.0 x8 3.0 cm 4.0 in 2.0 p0 2.0 term 2.0 m1 2.0 m2 2.0 m4 2.0 m8 2.0}
+set bus_gap 0.4
+set bus_clearance 2.0
+
+proc bus_width {net} { expr {[dict exists $::bus_widths $net] ? [dict get $::bus_widths $net] : 0.8} }
+
+set bus_x {}
+set edge [expr {$array_left - 0.615 - $bus_clearance}]
+foreach net $left_buses {
+    dict set bus_x $net [expr {$edge - [bus_width $net] / 2.0}]
+    set edge [expr {$edge - [bus_width $net] - $bus_gap}]
+}
+set cell_left [expr {$edge - 2.6}]
+set edge [expr {$array_right + 0.615 + $bus_clearance}]
+foreach net $right_buses {
+    dict set bus_x $net [expr {$edge + [bus_width $net] / 2.0}]
+    set edge [expr {$edge + [bus_width $net] + $bus_gap}]
+}
+set cell_right [expr {$edge + 1.0}]
+
+proc bus_side {net} {
+    if {$net in $::left_buses} { return left }
+    if {$net in $::right_buses} { return right }
+    error "net $net has no bus"
 }
 
-# pads, straps and jumpers of every unit
-set track_rows {}
+# pads, straps and row tracks of every unit
+set bus_rows {}
 for {set j 0} {$j < $rows + 2} {incr j} {
     set base [row_y $j]
-    set lower_pad [list [expr {$base + 0.29}] [expr {$base + 2.395}]]
-    set upper_pad [list [expr {$base + 9.765}] [expr {$base + 11.87}]]
     set line [lindex $grid $j]
 
-    # tracks of this row, upper nets from the top down and lower nets from the bottom up
-    set tracks {}
-    set upper_list {}
-    set lower_list {}
-    foreach unit $line {
-        lassign $unit up lo
-        if {$up ne "vss" && ![local_net $up] && $up ni $upper_list} { lappend upper_list $up }
-        if {$lo ne "vss" && ![local_net $lo] && $lo ni $lower_list} { lappend lower_list $lo }
-    }
-    set k 0
-    foreach net $upper_list {
-        dict set tracks up:$net [expr {$base + 11.87 - $track_width / 2.0 - $k * $track_pitch}]
-        incr k
-    }
-    set k 0
-    foreach net $lower_list {
-        dict set tracks lo:$net [expr {$base + 0.29 + $track_width / 2.0 + $k * $track_pitch}]
-        incr k
+    set taken {}
+    foreach side {up low} index {0 1} {
+        set nets {}
+        foreach unit $line {
+            set net [lindex $unit $index]
+            if {$net ne "vss" && ![local_net $net] && $net ni $nets} { lappend nets $net }
+        }
+        if {[llength $nets] > $slots} { error "row $j has [llength $nets] nets on its $side pads: $nets" }
+        foreach net $nets k [lrange {0 1 2 3 4 5 6 7} 0 [expr {[llength $nets] - 1}]] {
+            dict set taken $side:$net $k
+        }
+        for {set k 0} {$k < $slots} {incr k} {
+            set y [expr {$base + [slot_y $side $k]}]
+            set net [lindex $nets $k]
+            set x1 $array_left
+            set x2 $array_right
+            if {$net ne ""} {
+                set bx [dict get $bus_x $net]
+                set half [expr {[bus_width $net] / 2.0}]
+                if {[bus_side $net] eq "left"} { set x1 [expr {$bx - $half}] } else { set x2 [expr {$bx + $half}] }
+                via_area via2 [expr {$bx - $half + 0.1}] [expr {$y - 0.5}] [expr {$bx + $half - 0.1}] [expr {$y + 0.5}]
+                dict lappend bus_rows $net $y
+            }
+            rect metal2 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
+            rect metal3 $array_left [expr {$y - $slot_metal3 / 2.0}] $array_right [expr {$y + $slot_metal3 / 2.0}]
+            for {set i 0} {$i < $columns + 2} {incr i} {
+                set x [column_x $i]
+                via_area via2 [expr {$x - 0.2}] [expr {$y - 0.42}] [expr {$x + 0.2}] [expr {$y + 0.42}]
+                if {$i <= $columns} { via_area via2 [expr {$x + 0.7}] [expr {$y - 0.42}] [expr {$x + 1.2}] [expr {$y + 0.42}] }
+            }
+            if {$net eq ""} {
+                foreach i [list 0 [expr {$columns + 1}]] {
+                    set sx [expr {[column_x $i] + ($side eq "up" ? 0.2 - $pad_half : $pad_half - 0.2)}]
+                    foreach dy {-0.3 0.3} { via via1 $sx [expr {$y + $dy}] }
+                }
+            }
+        }
     }
 
     for {set i 0} {$i < $columns + 2} {incr i} {
         set x [column_x $i]
-        lassign [lindex $line $i] up lo
+        lassign [lindex $line $i] up low
 
-        if {$up eq "vss" && $lo eq "vss"} {
-            rect metal1 [expr {$x - 0.2}] $base [expr {$x + 0.2}] [expr {$base + $pitch_y}]
-        }
+        rect metal1 [expr {$x - $pad_half}] [expr {$base + $reach_up}] [expr {$x - $pad_half + 0.4}] [expr {$base + [lindex $upper_pad 0]}]
+        rect metal1 [expr {$x + $pad_half - 0.4}] [expr {$base + [lindex $lower_pad 1]}] [expr {$x + $pad_half}] [expr {$base + $reach_low}]
 
         if {$i < $columns + 1} {
             set next [lindex $line [expr {$i + 1}]]
             set x2 [column_x [expr {$i + 1}]]
-            if {[lindex $next 0] eq $up} { rect metal1 [expr {$x + $pad_half}] {*}[lindex $upper_pad 0] [expr {$x2 - $pad_half}] [lindex $upper_pad 1] }
-            if {[lindex $next 1] eq $lo} { rect metal1 [expr {$x + $pad_half}] [lindex $lower_pad 0] [expr {$x2 - $pad_half}] [lindex $lower_pad 1] }
+            if {[lindex $next 0] eq $up} { rect metal1 [expr {$x + $pad_half}] [expr {$base + [lindex $upper_pad 0]}] [expr {$x2 - $pad_half}] [expr {$base + [lindex $upper_pad 1]}] }
+            if {[lindex $next 1] eq $low} { rect metal1 [expr {$x + $pad_half}] [expr {$base + [lindex $lower_pad 0]}] [expr {$x2 - $pad_half}] [expr {$base + [lindex $lower_pad 1]}] }
         }
 
-        if {[dict exists $tracks up:$up]} {
-            set y [dict get $tracks up:$up]
-            rect metal1 [expr {$x - $pad_half}] [expr {$y - $track_width / 2.0}] [expr {$x - $pad_half + 0.4}] [lindex $upper_pad 0]
-            foreach dy {-0.25 0.25} { via via1 [expr {$x - $pad_half + 0.2}] [expr {$y + $dy}] }
-            dict lappend track_rows $up [list $x $y]
+        if {[dict exists $taken up:$up]} {
+            set y [expr {$base + [slot_y up [dict get $taken up:$up]]}]
+            foreach dy {-0.3 0.3} { via via1 [expr {$x - $pad_half + 0.2}] [expr {$y + $dy}] }
         }
-        if {[dict exists $tracks lo:$lo]} {
-            set y [dict get $tracks lo:$lo]
-            rect metal1 [expr {$x + $pad_half - 0.4}] [lindex $lower_pad 1] [expr {$x + $pad_half}] [expr {$y + $track_width / 2.0}]
-            foreach dy {-0.25 0.25} { via via1 [expr {$x + $pad_half - 0.2}] [expr {$y + $dy}] }
-            dict lappend track_rows $lo [list $x $y]
+        if {[dict exists $taken low:$low]} {
+            set y [expr {$base + [slot_y low [dict get $taken low:$low]]}]
+            foreach dy {-0.3 0.3} { via via1 [expr {$x + $pad_half - 0.2}] [expr {$y + $dy}] }
+        }
+    }
+
+    # a dummy pad reaches vss through dummies on its side, pad to pad, out to the ring
+    foreach index {0 1} {
+        set run {}
+        for {set i 0} {$i < $columns + 2} {incr i} {
+            if {[lindex $line $i $index] eq "vss"} {
+                lappend run $i
+            } elseif {$run ne ""} {
+                if {[lindex $run 0] != 0} { error "row $j: dummies $run reach no ring" }
+                set run {}
+            }
         }
     }
 }
 
-# tracks to their buses
-set bus_span {}
-dict for {net points} $track_rows {
-    set bx [bus_x $net]
-    foreach y [lsort -unique -real [lmap p $points {lindex $p 1}]] {
-        set xs [lmap p $points {if {[lindex $p 1] == $y} {lindex $p 0} else continue}]
-        set far [expr {$bx < $cx ? [tcl::mathfunc::max {*}$xs] + $pad_half : [tcl::mathfunc::min {*}$xs] - $pad_half}]
-        set near [expr {$bx < $cx ? $bx - 0.5 : $bx + 0.5}]
-        rect metal2 $near [expr {$y - $track_width / 2.0}] $far [expr {$y + $track_width / 2.0}]
-        foreach dx {-0.24 0.24} { foreach dy {-0.24 0.24} { via via2 [expr {$bx + $dx}] [expr {$y + $dy}] } }
-        dict lappend bus_span $net $y
-    }
-}
-# the cm bus is the outermost and widens outwards, to keep Rt's return low
-set cm_bus_width 4.0
-proc draw_bus {net {extra {}}} {
-    set ys [concat [dict get $::bus_span $net] $extra]
-    set bx [bus_x $net]
-    set right [expr {$bx + ($net eq "cm" ? $::cm_bus_width - $::bus_width / 2.0 : $::bus_width / 2.0)}]
-    rect metal3 [expr {$bx - $::bus_width / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] $right [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-}
-foreach net $left_buses { draw_bus $net }
-
-# dummies to the guard ring
+# ring dummies to the guard ring, at both pads
 foreach i [list 0 [expr {$columns + 1}]] side {-1 1} {
     set x [column_x $i]
     set ring [expr {$x + $side * ($pad_half + 0.615)}]
     for {set j 0} {$j < $rows + 2} {incr j} {
-        set y [expr {[row_y $j] + 1.34}]
-        via mcon $ring $y
-        rect metal1 $x [expr {$y - 0.2}] $ring [expr {$y + 0.2}]
+        foreach y [list [expr {[row_y $j] + 1.34}] [expr {[row_y $j] + 10.8175}]] {
+            via mcon $ring $y
+            rect metal1 $x [expr {$y - 0.2}] $ring [expr {$y + 0.2}]
+        }
     }
 }
-# switches, gate resistors, drivers and capacitors in one row below the array, tops aligned, joined
-# through a channel of metal4 tracks by metal3 stubs that rise from every pin
-set pins {}
-set device_gap 2.0
-set channel_height 34.0
-set device_height 25.0
-set channel_top [expr {$ay1 - 2.0}]
-set device_y [expr {$channel_top - $channel_height - $device_height}]
 
-proc pin {net x y} { lappend ::pins [list $net $x $y] }
+# devices in two tiers under the array, tops aligned in each. The upper tier holds the
+# switches and capacitors, whose ladder pins rise by metal3 to metal4 tracks in channel a
+# above them; every gate, supply and driver pin goes by metal3 to channel b between the tiers.
+set channel_a_top [expr {$ay1 - 1.5}]
+set channel_a_height 22.5
+set strap_height 8.0
+set tier_a_height 27.0
+set channel_b_height 14.1
+set tier_b_height 14.5
+set strap_top [expr {$channel_a_top - $channel_a_height}]
+set strap_bottom [expr {$strap_top - $strap_height}]
+set tier_a_top [expr {$strap_bottom - 1.0}]
+set channel_b_top [expr {$tier_a_top - $tier_a_height - 1.0}]
+set tier_b_top [expr {$channel_b_top - $channel_b_height}]
+set cell_bottom [expr {$tier_b_top - $tier_b_height - 1.0}]
+
+set pins {}
+set risers {}
+set placed {}
+set sheets {}
+set device_gap 1.5
+
+# a pin rises or falls by a metal3 stub of the given width to its net's track in a channel
+proc pin {net x y channel {width 0.5}} {
+    # vss takes one track for each tier in channel b, both joined at the lane, so that no
+    # pin of either tier needs to cross the other's
+    if {$net eq "vss" && $channel eq "b" && $::tier eq "a"} { set net vss_a }
+    lappend ::pins [list $net $x $y $channel $width]
+}
+
+proc tier {name} {
+    set ::tier $name
+    set ::device_top [expr {$name eq "a" ? $::tier_a_top : $::tier_b_top}]
+}
 
 # magic keeps no via2 on a via1, so the two stand 0.5 um apart
-proc up_from_metal1 {net x y} {
+proc up_from_metal1 {net x y channel} {
     via via1 $x $y
     via via2 $x [expr {$y + 0.5}]
     rect metal2 [expr {$x - 0.19}] $y [expr {$x + 0.19}] [expr {$y + 0.5}]
-    pin $net $x [expr {$y + 0.5}]
+    pin $net $x [expr {$y + 0.5}] $channel
 }
 
 proc centre {box} {
@@ -309,13 +421,6 @@ proc check_mos {name box w nf} {
     }
 }
 
-# the next free x, jumping the right buses where they come down into the channel
-proc next_x {width} {
-    set x $::cursor
-    if {$x < $::bus_right + 2.0 && $x + $width > $::bus_left - 2.0} { set x [expr {$::bus_right + 2.0}] }
-    return $x
-}
-
 # gate bars over the poly pads, joined by a strap outside the ring; returns the gate's column
 proc gate_strap {net cx cy w half} {
     set top [expr {$cy + $w / 2.0 + 0.16}]
@@ -325,7 +430,7 @@ proc gate_strap {net cx cy w half} {
     rect metal1 $left $bottom [expr {$cx + $half - 0.1}] [expr {$bottom - 0.23}]
     rect metal1 $left [expr {$bottom - 0.23}] [expr {$left + 0.4}] [expr {$top + 0.23}]
     set gx [expr {$left + 0.2}]
-    up_from_metal1 $net $gx $cy
+    up_from_metal1 $net $gx $cy b
     return $gx
 }
 
@@ -335,13 +440,27 @@ proc body_tie {net x2 y2 bx} {
     set tie [expr {$x2 - 0.48}]
     via mcon $tie $ring
     rect metal1 $tie [expr {$ring - 0.145}] $bx [expr {$ring + 0.145}]
-    up_from_metal1 $net $bx $ring
+    up_from_metal1 $net $bx $ring b
+}
+
+proc finish {name x1 y1 x2 y2} {
+    set ::cursor [expr {$x2 + $::device_gap}]
+    dict set ::placed $name [list $x1 $y1 $x2 $y2 $::tier]
 }
 
 # a multi-finger mos with its gate, source, drain and body brought to stub columns
+# the next free x in the upper tier, past the cm bus where a device would stand under it
+proc next_x {width} {
+    set x $::cursor
+    lassign $::keep_out left right
+    if {$::tier eq "a" && $x < $right + 0.6 && $x + $width > $left - 0.6} { set x [expr {$right + 0.6}] }
+    return $x
+}
+
 proc mos {generator name w nf gate source drain body} {
-    set x [next_x [expr {$nf * 0.48 + 3.5}]]
-    set y [expr {$::device_y + $::device_height - $w - 2.6}]
+    set channel [expr {$::tier eq "a" ? "a" : "b"}]
+    set x [next_x [expr {$nf * 0.48 + 3.0}]]
+    set y [expr {$::device_top - $w - 2.6}]
     set box [place $generator $name $x $y [list w $w l 0.15 nf $nf]]
     check_mos $name $box $w $nf
     lassign $box x1 y1 x2 y2
@@ -377,21 +496,64 @@ proc mos {generator name w nf gate source drain body} {
         rect metal2 $from [expr {$y - $bar}] $to [expr {$y + $bar}]
         foreach column $columns {
             via via2 $column $y
-            pin $net $column $y
+            pin $net $column $y $channel
         }
     }
 
     body_tie $body $x2 $y2 $bx
+    finish $name $x1 $y1 [expr {max($x2, $bx + 0.2)}] $y2
+}
 
-    set ::cursor [expr {max($x2, $bx + 0.2) + $::device_gap}]
-    dict set ::placed $name [list $x1 $y1 [expr {max($x2, $bx + 0.2)}] $y2]
+# a series switch: the drain bar rises as a metal3 plate as wide as the device, the source bar
+# runs out left past the gate to a wide column of its own
+proc series {name w nf gate source drain} {
+    set x [expr {$::cursor + 3.2}]
+    set y [expr {$::device_top - $w - 2.6}]
+    set box [place sky130_fd_pr__nfet_01v8_lvt $name $x $y [list w $w l 0.15 nf $nf]]
+    check_mos $name $box $w $nf
+    lassign $box x1 y1 x2 y2
+    lassign [centre $box] cx cy
+    set half [expr {$nf * 0.24}]
+
+    set gx [gate_strap $gate $cx $cy $w $half]
+
+    set offset [expr {$w / 4.0}]
+    set sy [expr {$cy - $offset}]
+    set dy [expr {$cy + $offset}]
+    set bar [expr {min($offset - 0.08, 1.5)}]
+    for {set s 0} {$s <= $nf} {incr s} {
+        set sx [expr {$cx + ($s - $nf / 2.0) * 0.48}]
+        foreach shift {-0.9 0 0.9} {
+            if {$s % 2 == 0} { via via1 $sx [expr {$sy + $shift}] } else { via via1 $sx [expr {$dy + $shift}] }
+        }
+    }
+
+    # drain plate, its via2 between the drain strips' via1
+    set plate_left [expr {$cx - $half - 0.3}]
+    set plate_right [expr {$cx + $half + 0.3}]
+    rect metal2 $plate_left [expr {$dy - $bar}] $plate_right [expr {$dy + $bar}]
+    for {set s 0} {$s <= $nf} {incr s 2} {
+        set sx [expr {$cx + ($s - $nf / 2.0) * 0.48}]
+        via_area via2 [expr {$sx - 0.14}] [expr {$dy - $bar + 0.15}] [expr {$sx + 0.14}] [expr {$dy + $bar - 0.15}]
+    }
+    pin $drain $cx [expr {$dy - $bar + 0.1}] a [expr {$plate_right - $plate_left}]
+
+    # source column
+    set column [expr {$gx - 1.75}]
+    rect metal2 [expr {$column - 1.0}] [expr {$sy - $bar}] [expr {$cx + $half + 0.25}] [expr {$sy + $bar}]
+    via_area via2 [expr {$column - 0.9}] [expr {$sy - $bar + 0.1}] [expr {$column + 0.9}] [expr {$sy + $bar - 0.1}]
+    pin $source $column [expr {$sy - $bar + 0.1}] a 2.0
+
+    set bx [expr {$x2 + 0.4}]
+    body_tie vss $x2 $y2 $bx
+    finish $name [expr {$column - 1.0}] $y1 [expr {$bx + 0.2}] $y2
 }
 
 # a shunt switch under the cm strap: cm on the upper bar and up through a metal3 sheet as wide
-# as the device, the arm's node out on the lower bar to a column at the right
+# as the device, the arm's node on the lower bar out to a wide column at the right
 proc shunt {name w nf gate drain} {
-    set x [next_x [expr {$nf * 0.48 + 4.4}]]
-    set y [expr {$::device_y + $::device_height - $w - 2.6}]
+    set x $::cursor
+    set y [expr {$::device_top - $w - 2.6}]
     set box [place sky130_fd_pr__nfet_01v8_lvt $name $x $y [list w $w l 0.15 nf $nf]]
     check_mos $name $box $w $nf
     lassign $box x1 y1 x2 y2
@@ -411,30 +573,28 @@ proc shunt {name w nf gate drain} {
         }
     }
 
-    set dx [expr {$cx + $half + 0.9}]
+    set dx [expr {max($cx + $half + 1.6, $x2 + 0.2)}]
     set sheet_left [expr {$gx + 0.7}]
-    set sheet_right [expr {$dx - 0.7}]
+    set sheet_right [expr {$dx - 1.45}]
     rect metal2 $sheet_left [expr {$sy - $bar}] $sheet_right [expr {$sy + $bar}]
-    rect metal2 $sheet_left [expr {$dy - $bar}] [expr {$dx + 0.25}] [expr {$dy + $bar}]
-    via via2 $dx $dy
-    pin $drain $dx $dy
+    rect metal2 $sheet_left [expr {$dy - $bar}] [expr {$dx + 1.0}] [expr {$dy + $bar}]
+    via_area via2 [expr {$dx - 0.9}] [expr {$dy - $bar + 0.1}] [expr {$dx + 0.9}] [expr {$dy + $bar - 0.1}]
+    pin $drain $dx [expr {$dy - $bar + 0.1}] a 2.0
     for {set vx [expr {$sheet_left + 0.35}]} {$vx <= $sheet_right - 0.35} {set vx [expr {$vx + 0.7}]} {
         for {set vy [expr {$sy - $bar + 0.3}]} {$vy <= $sy + $bar - 0.3} {set vy [expr {$vy + 0.7}]} { via via2 $vx $vy }
     }
     lappend ::sheets [list $sheet_left $sheet_right [expr {$sy - $bar}]]
 
-    set bx [expr {$dx + 0.9}]
+    set bx [expr {$dx + 1.75}]
     body_tie vss $x2 $y2 $bx
-
-    set ::cursor [expr {max($x2, $bx + 0.2) + $::device_gap}]
-    dict set ::placed $name [list $x1 $y1 [expr {max($x2, $bx + 0.2)}] $y2]
+    finish $name $x1 $y1 [expr {$bx + 0.2}] $y2
 }
 
 # gate resistor units in a row, {upper lower} nets each; nets named *_<digit> are inner nodes
 proc resistors {name units} {
     set count [llength $units]
-    set x [next_x [expr {$count * 1.89 + 4.0}]]
-    set y [expr {$::device_y + $::device_height - 13.8}]
+    set x $::cursor
+    set y [expr {$::device_top - 13.8}]
     set box [place sky130_fd_pr__res_high_po_1p41 $name [expr {$x + 1.2}] $y [list l 7.48 nx $count m 1]]
     lassign $box x1 y1 x2 y2
     lassign [centre $box] cx cy
@@ -443,7 +603,7 @@ proc resistors {name units} {
     set pinned {}
     for {set i 0} {$i < $count} {incr i} {
         set ux [expr {$cx + ($i - ($count - 1) / 2.0) * $::pitch_x}]
-        foreach net [lindex $units $i] y $pad_y side {-1 1} pad [list {9.765 11.87} {0.29 2.395}] {
+        foreach net [lindex $units $i] y $pad_y side {-1 1} pad [list $::upper_pad $::lower_pad] {
             if {$i + 1 < $count && [lindex $units [expr {$i + 1}] [expr {$side < 0 ? 0 : 1}]] eq $net} {
                 rect metal1 [expr {$ux + $::pad_half}] [expr {$base + [lindex $pad 0]}] [expr {$ux + $::pitch_x - $::pad_half}] [expr {$base + [lindex $pad 1]}]
             }
@@ -451,7 +611,7 @@ proc resistors {name units} {
                 set px [expr {$ux + $side * 0.45}]
                 set py [expr {$y - $side * 1.36}]
                 rect metal1 [expr {$px - 0.19}] $y [expr {$px + 0.19}] $py
-                up_from_metal1 $net $px $py
+                up_from_metal1 $net $px $py b
                 lappend pinned $net
             }
         }
@@ -464,76 +624,83 @@ proc resistors {name units} {
     set y [expr {$base + 1.34}]
     via mcon $ring $y
     rect metal1 $tie [expr {$y - 0.2}] $ring [expr {$y + 0.2}]
-    up_from_metal1 vss $tie $y
+    up_from_metal1 vss $tie $y b
 
-    set ::cursor [expr {$x2 + $::device_gap}]
-    dict set ::placed $name [list [expr {min($x1, $tie - 0.2)}] $y1 $x2 $y2]
+    finish $name [expr {min($x1, $tie - 0.2)}] $y1 $x2 $y2
 }
 
 # a mim capacitor, top plate out on metal4 above the bottom plate and down to metal3
 proc mim {name size top bottom} {
-    set x [next_x [expr {$size + 2.0}]]
-    set y [expr {$::device_y + $::device_height - $size - 4.0}]
+    set x $::cursor
+    set y [expr {$::device_top - $size - 4.0}]
     set box [place sky130_fd_pr__cap_mim_m3_1 $name $x $y [list w $size l $size]]
     lassign $box x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set tx [expr {$cx - $size / 4.0}]
     set bx [expr {$cx + $size / 4.0}]
+    # the cm bus comes down to its strap over the plates, so no pin may stand under it
+    lassign $::keep_out left right
+    if {$tx > $left - 0.9 && $tx < $right + 0.9} { set tx [expr {$left - 0.9}] }
+    if {$bx > $left - 0.9 && $bx < $right + 0.9} { set bx [expr {$right + 0.9}] }
     rect metal4 [expr {$tx - 0.5}] [expr {$y2 - 1.0}] [expr {$tx + 0.5}] [expr {$y2 + 2.0}]
     via via3 $tx [expr {$y2 + 1.6}]
-    pin $top $tx [expr {$y2 + 1.6}]
+    pin $top $tx [expr {$y2 + 1.6}] a
     rect metal3 [expr {$bx - 0.25}] [expr {$y2 - 0.5}] [expr {$bx + 0.25}] $y2
-    pin $bottom $bx [expr {$y2 - 0.25}]
-    set ::cursor [expr {$x2 + $::device_gap}]
-    dict set ::placed $name [list $x1 $y1 $x2 [expr {$y2 + 2.0}]]
+    pin $bottom $bx [expr {$y2 - 0.25}] a
+    finish $name $x1 $y1 $x2 [expr {$y2 + 2.0}]
 }
 
-set bus_left [expr {[bus_x [lindex $right_buses 0]] - $bus_width / 2.0}]
-set bus_right [expr {[bus_x cm] + $cm_bus_width - $bus_width / 2.0}]
-set cursor [expr {[column_x 0] + 2.5}]
-set placed {}
-set sheets {}
-
-# trim switches and their drivers
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set lvt sky130_fd_pr__nfet_01v8_lvt
-foreach k {0 1 2} {
-    mos $pfet Pt$k 2 1 t8$k gt$k vdd vdd
-    mos $nfet Nt$k 1 1 t8$k gt$k vss vss
-}
-foreach k {0 1 2} { mos $lvt Mt$k 2 1 gt$k n8$k m8 vss }
 
-# bit 8 series switch and its driver
+set keep_out [list [expr {[dict get $bus_x cm] - [bus_width cm] / 2.0}] [expr {[dict get $bus_x cm] + [bus_width cm] / 2.0}]]
+
+# vss lane at the left edge, from the array's bottom dummy row down to channel b
+set lane_x [expr {$cell_left + 1.5}]
+
+# upper tier: series switches under the p buses, the coupling capacitors beside the shunt
+# switches, which stand together under the cm strap, and the trim switches beside the 8 dB one
+tier a
+set device_gap 1.3
+set cursor [expr {$lane_x + 1.2}]
+series M8se 20 16 g8se p3 p2
+series M4se 20 16 g4se p2 p1
+set device_gap 1.5
+mim Cc2 17.1 m2 x2
+mim Cc1 13 m1 x1
+set device_gap 1.3
+set shunts_from $cursor
+shunt M1sh 10 3 g1sh x1
+shunt M2sh 10 6 g2sh x2
+shunt M4sh 10 6 g4sh x4
+# written 10.0 because 10 hashes like the shunts above and the generator would reuse their cell
+shunt M8sh 10.0 12 g8sh x8
+set shunts_to [expr {$cursor - $device_gap}]
+foreach k {0 1 2} { mos $lvt Mt$k 2 1 gt$k n8$k m8 vss }
+set device_gap 1.5
+mim Cc8 22 m8 x8
+mim Cc4 16 m4 x4
+set tier_a_right [expr {$cursor - $device_gap}]
+
+# lower tier: gate resistors and drivers
+tier b
+set device_gap 1.3
+set cursor [expr {$lane_x + 1.2}]
+resistors Rg8se {{g8se d8b} {g8se d8b}}
+resistors Rg4se {{g4se d4b} {g4se d4b}}
 mos $pfet P8b 4 4 a3 vdd d8b vdd
 mos $nfet N8b 4 2 a3 vss d8b vss
 mos $pfet P8 4 1 d8b vdd d8 vdd
 mos $nfet N8 2 1 d8b vss d8 vss
-resistors Rg8se {{g8se d8b} {g8se d8b}}
-mos $lvt M8se 20 16 g8se p3 p2 vss
-
-# bit 4 series switch and its driver
-mos $lvt M4se 20 16 g4se p2 p1 vss
-resistors Rg4se {{g4se d4b} {g4se d4b}}
 mos $pfet P4b 4 4 a2 vdd d4b vdd
 mos $nfet N4b 4 2 a2 vss d4b vss
 mos $pfet P4 4 1 d4b vdd d4 vdd
 mos $nfet N4 2 1 d4b vss d4 vss
-
-# shunt switches side by side under the cm strap
-resistors Rg8sh {{d8 g8sh}}
-resistors Rg4sh {{d4 g4sh_0} {g4sh g4sh_0}}
-set shunts_from $cursor
-# written 10.0 because 10 hashes like the series switches and the generator would reuse their cell
-shunt M8sh 10.0 12 g8sh x8
-shunt M4sh 10 6 g4sh x4
-shunt M2sh 10 6 g2sh x2
-shunt M1sh 10 3 g1sh x1
-set shunts_to [expr {$cursor - $device_gap}]
-resistors Rg2sh {{d2 g2sh_0} {g2sh g2sh_0}}
 resistors Rg1sh {{d1 g1sh_0} {g1sh_1 g1sh_0} {g1sh_1 g1sh_2} {g1sh g1sh_2}}
-
-# bit 2 and bit 1 drivers
+resistors Rg2sh {{d2 g2sh_0} {g2sh g2sh_0}}
+resistors Rg4sh {{d4 g4sh_0} {g4sh g4sh_0}}
+resistors Rg8sh {{d8 g8sh}}
 mos $pfet P2b 2 1 a1 vdd d2b vdd
 mos $nfet N2b 1 1 a1 vss d2b vss
 mos $pfet P2 4 1 d2b vdd d2 vdd
@@ -542,120 +709,224 @@ mos $pfet P1b 2 1 a0 vdd d1b vdd
 mos $nfet N1b 1 1 a0 vss d1b vss
 mos $pfet P1 4 1 d1b vdd d1 vdd
 mos $nfet N1 2 1 d1b vss d1 vss
-
-# coupling capacitors, top plate on the m node, with the wider spacing that mim
-# plates keep from unrelated metal3
-set cursor [expr {$cursor + 1.5}]
-set device_gap 3.5
-mim Cc8 22 m8 x8
-mim Cc4 16 m4 x4
-mim Cc2 17.1 m2 x2
-mim Cc1 13 m1 x1
-
-# vss of the array from a dummy strap of its bottom row
-set vss_column [column_x 0]
-via via1 $vss_column [expr {[row_y 0] + 6.0}]
-via via2 $vss_column [expr {[row_y 0] + 6.0}]
-pin vss $vss_column [expr {[row_y 0] + 6.0}]
-
-# array buses into the channel
-foreach net $right_buses {
-    if {[lsearch -index 0 $pins $net] >= 0 || $net eq "cm"} { pin $net [bus_x $net] $channel_top }
+foreach k {0 1 2} {
+    mos $pfet Pt$k 2 1 t8$k gt$k vdd vdd
+    mos $nfet Nt$k 1 1 t8$k gt$k vss vss
 }
+set tier_b_right [expr {$cursor - $device_gap}]
 
-# no two stub columns closer than a stub and its spacing
-set stub_columns [lsort -real -index 1 $pins]
-for {set k 1} {$k < [llength $stub_columns]} {incr k} {
-    lassign [lindex $stub_columns [expr {$k - 1}]] net_a xa
-    lassign [lindex $stub_columns $k] net_b xb
-    set least 0.85
-    foreach net [list $net_a $net_b] x [list $xa $xb] {
-        if {$net in $right_buses && $x == [bus_x $net]} { set least 1.1 }
-    }
-    if {$xb - $xa < $least && !($net_a eq $net_b && $xb == $xa)} { error "stub columns of $net_a and $net_b at $xa and $xb" }
-}
-
-# tracks by left edge, cm apart as a strap under all of them
-set spans {}
-foreach item $pins {
-    lassign $item net x
-    if {$net eq "cm"} continue
-    if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] lo hi
-        dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        dict set spans $net [list $x $x]
-    }
-}
-set track_pitch4 1.4
-set track_width4 0.8
-set track_ends {}
-set track_of {}
-foreach net [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]] {
-    lassign [dict get $spans [lindex $net 0]] lo hi
-    set t 0
-    while {$t < [llength $track_ends] && [lindex $track_ends $t] > $lo - 1.5} { incr t }
-    if {$t == [llength $track_ends]} { lappend track_ends $hi } else { lset track_ends $t $hi }
-    dict set track_of [lindex $net 0] [expr {$channel_top - 0.4 - $t * $track_pitch4}]
-}
-set strap_width 10.0
-set strap_top [expr {$channel_top - [llength $track_ends] * $track_pitch4 - 0.2}]
-set strap_bottom [expr {$strap_top - $strap_width}]
-set cm_y [expr {$strap_top - 0.6}]
-dict set track_of cm $cm_y
-
-# every device and its stubs below the channel
-dict for {name box} $placed { puts "placed $name $box" }
-puts "channel: [llength $track_ends] tracks, [format %.1f [expr {$strap_bottom - [tcl::mathfunc::max {*}[lmap {n b} $placed {lindex $b 3}]]}]] um spare"
+set cell_right [expr {max($cell_right, $tier_a_right + 1.0, $tier_b_right + 1.0)}]
 dict for {name box} $placed {
-    if {[lindex $box 3] > $strap_bottom - 1.0} { error "$name reaches the channel: raise channel_height" }
+    lassign $box x1 y1 x2 y2 tier
+    puts "placed $name $x1 $y1 $x2 $y2"
+    set bottom [expr {$tier eq "a" ? $tier_a_top - $tier_a_height : $tier_b_top - $tier_b_height}]
+    if {$y1 < $bottom} { error "$name reaches below tier $tier: raise its height by [format %.2f [expr {$bottom - $y1}]] um" }
 }
 
-# tracks
-dict for {net span} $spans {
-    lassign $span lo hi
-    set y [dict get $track_of $net]
-    rect metal4 [expr {$lo - 0.5}] [expr {$y - $track_width4 / 2.0}] [expr {$hi + 0.5}] [expr {$y + $track_width4 / 2.0}]
+# vss of the array from its bottom dummy row, down the lane
+set vss_y [expr {[row_y 0] + [slot_y low 0]}]
+rect metal2 [expr {$lane_x - 0.75}] [expr {$vss_y - $track_width / 2.0}] $array_left [expr {$vss_y + $track_width / 2.0}]
+via_area via2 [expr {$lane_x - 0.65}] [expr {$vss_y - 0.5}] [expr {$lane_x + 0.65}] [expr {$vss_y + 0.5}]
+set tier lane
+pin vss $lane_x $vss_y b 1.5
+pin vss_a $lane_x $vss_y b 1.5
+
+# buses that come down to channel a
+set risers {}
+foreach net [concat $right_buses {p1 p2 p3}] {
+    if {$net ne "cm" && [lsearch -index 0 $pins $net] >= 0} { lappend risers $net }
 }
-set cm_columns [lmap item $pins {if {[lindex $item 0] eq "cm"} {lindex $item 1} else continue}]
-foreach sheet $sheets { lappend cm_columns {*}[lrange $sheet 0 1] }
-rect metal4 [expr {[tcl::mathfunc::min {*}$cm_columns] - 0.5}] $strap_bottom [expr {[tcl::mathfunc::max {*}$cm_columns] + 0.5}] $strap_top
-rect metal4 [expr {$shunts_from - 1.0}] $strap_bottom $shunts_to $strap_top
-foreach sheet $sheets {
-    lassign $sheet left right low
-    rect metal3 $left $low $right [expr {$strap_top - 0.2}]
-    for {set vx [expr {$left + 0.4}]} {$vx <= $right - 0.4} {set vx [expr {$vx + 0.8}]} {
-        for {set vy [expr {$strap_bottom + 0.4}]} {$vy <= $strap_top - 0.4} {set vy [expr {$vy + 0.8}]} { via via3 $vx $vy }
+
+# tracks of one channel, packed by left edge. A net whose metal3 comes down into the
+# channel over another net's rising metal3 takes a track above it, and only then may the
+# two share a column. Returns net {y width lo hi}, and the channel's lowest edge.
+proc allocate {channel top widths default} {
+    set items $::pins
+    if {$channel eq "a"} {
+        foreach net $::risers { lappend items [list $net [dict get $::bus_x $net] [expr {$top + 1.0}] a [bus_width $net]] }
     }
-    puts "cm sheet: x [format %.2f $left] to [format %.2f $right], y [format %.2f $low] to the strap"
+    set spans {}
+    set above {}
+    set below {}
+    foreach item $items {
+        lassign $item net x y ch width
+        if {$ch ne $channel} continue
+        set lo [expr {$x - $width / 2.0}]
+        set hi [expr {$x + $width / 2.0}]
+        if {$y > $top} { lappend above [list $net $lo $hi] } else { lappend below [list $net $lo $hi] }
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            set lo [expr {min($lo, $a)}]
+            set hi [expr {max($hi, $b)}]
+        }
+        dict set spans $net [list $lo $hi]
+    }
+
+    set before {}
+    dict for {net span} $spans { dict set before $net {} }
+    foreach a $above {
+        lassign $a net_a a1 a2
+        foreach b $below {
+            lassign $b net_b b1 b2
+            if {$net_a ne $net_b && $b1 < $a2 + 0.35 && $a1 < $b2 + 0.35 && $net_a ni [dict get $before $net_b]} {
+                dict lappend before $net_b $net_a
+            }
+        }
+    }
+    set rank {}
+    dict for {net span} $spans { dict set rank $net 0 }
+    for {set pass 0} {$pass <= [dict size $spans]} {incr pass} {
+        set moved 0
+        dict for {net nets} $before {
+            foreach other $nets {
+                if {[dict get $rank $other] + 1 > [dict get $rank $net]} { dict set rank $net [expr {[dict get $rank $other] + 1}]; set moved 1 }
+            }
+        }
+        if {!$moved} break
+    }
+    if {$moved} { error "channel $channel: the nets that must pass over each other form a loop: $before" }
+
+    set order [lsort -real -index 2 [lmap {net span} $spans {list $net 0 [lindex $span 0]}]]
+    set order [lsort -integer -index 1 [lmap item $order {list [lindex $item 0] [dict get $rank [lindex $item 0]] [lindex $item 2]}]]
+    set lanes {}
+    set lane_of {}
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] lo hi
+        set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : $default}]
+        set t 0
+        foreach other [dict get $before $net] { set t [expr {max($t, [dict get $lane_of $other] + 1)}] }
+        while {$t < [llength $lanes] && ([lindex $lanes $t 1] != $width || [lindex $lanes $t 0] > $lo - 1.5)} { incr t }
+        if {$t == [llength $lanes]} { lappend lanes [list $hi $width] } else { lset lanes $t 0 $hi }
+        dict set lane_of $net $t
+    }
+    set ys {}
+    set y $top
+    foreach lane $lanes {
+        set width [lindex $lane 1]
+        lappend ys [expr {$y - 0.45 - $width / 2.0}]
+        set y [expr {$y - 0.45 - $width}]
+    }
+    set tracks {}
+    dict for {net t} $lane_of {
+        set width [lindex $lanes $t 1]
+        dict set tracks $net [list [lindex $ys $t] $width {*}[dict get $spans $net]]
+    }
+    return [list $tracks $y]
 }
-puts "cm strap: x [format %.2f [expr {$shunts_from - 1.0}]] to [format %.2f $shunts_to], y [format %.2f $strap_bottom] to [format %.2f $strap_top]"
+
+set wide {p1 2.5 p2 2.5 p3 2.5 x1 2.5 x2 2.5 x4 2.5 x8 2.5}
+lassign [allocate a $channel_a_top $wide 1.0] tracks_a bottom_a
+lassign [allocate b $channel_b_top {} 0.8] tracks_b bottom_b
+puts "channel a: [format %.2f [expr {$bottom_a - $strap_top}]] um spare, channel b: [format %.2f [expr {$bottom_b - $tier_b_top}]] um spare"
+if {$bottom_a < $strap_top + 0.3} { error "channel a is too low for its tracks" }
+if {$bottom_b < $tier_b_top + 0.3} { error "channel b is too low for its tracks" }
+
+foreach tracks [list $tracks_a $tracks_b] {
+    dict for {net track} $tracks {
+        lassign $track y width lo hi
+        rect metal4 [expr {$lo - 0.3}] [expr {$y - $width / 2.0}] [expr {$hi + 0.3}] [expr {$y + $width / 2.0}]
+    }
+}
+
+# metal3 that runs up or down, as {net x1 y1 x2 y2}, checked for spacing below
+set verticals {}
 
 # stubs
 foreach item $pins {
-    lassign $item net x y
-    if {[lsearch $right_buses $net] >= 0 && $x == [bus_x $net]} continue
-    set ty [dict get $track_of $net]
-    rect metal3 [expr {$x - 0.25}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.25}] [expr {max($y, $ty) + 0.2}]
-    via via3 $x $ty
-}
-foreach net $right_buses {
-    if {[dict exists $track_of $net] && [lsearch -index 0 $pins $net] >= 0} {
-        draw_bus $net [dict get $track_of $net]
-        via via3 [bus_x $net] [dict get $track_of $net]
+    lassign $item net x y channel width
+    lassign [dict get [expr {$channel eq "a" ? $tracks_a : $tracks_b}] $net] ty tw
+    if {$ty > $y} {
+        set y1 [expr {$y - 0.2}]
+        set y2 [expr {$ty + $tw / 2.0 - 0.05}]
     } else {
-        draw_bus $net
+        set y1 [expr {$ty - $tw / 2.0 + 0.05}]
+        set y2 [expr {$y + 0.2}]
     }
+    set x1 [expr {$x - $width / 2.0}]
+    set x2 [expr {$x + $width / 2.0}]
+    rect metal3 $x1 $y1 $x2 $y2
+    if {$width >= 1.0} {
+        via_area via3 [expr {$x1 + 0.12}] [expr {$ty - $tw / 2.0 + 0.12}] [expr {$x2 - 0.12}] [expr {$ty + $tw / 2.0 - 0.12}]
+    } else {
+        via via3 $x $ty
+    }
+    lappend verticals [list [expr {$net eq "vss_a" ? "vss" : $net}] $x1 $y1 $x2 $y2]
 }
 
-# ports
-label_port in metal3 [bus_x in] [lindex [dict get $bus_span in] 0]
-label_port term metal3 [bus_x term] [lindex [dict get $bus_span term] 0]
-label_port cm metal4 [expr {($shunts_from + $shunts_to) / 2.0}] [expr {($strap_top + $strap_bottom) / 2.0}]
-label_port vss metal1 [column_x 0] [row_y 0]
-foreach net {vdd a0 a1 a2 a3 t80 t81 t82} {
-    label_port $net metal4 [expr {[lindex [dict get $spans $net] 0] - 0.2}] [dict get $track_of $net]
+# buses, and those of channel a down to their tracks
+dict for {net ys} $bus_rows {
+    set bx [dict get $bus_x $net]
+    set half [expr {[bus_width $net] / 2.0}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + $track_width / 2.0}]
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - $track_width / 2.0}]
+    if {$net in $risers} {
+        lassign [dict get $tracks_a $net] ty tw
+        set bottom [expr {$ty - $tw / 2.0 + 0.05}]
+        via_area via3 [expr {$bx - $half + 0.12}] [expr {$ty - $tw / 2.0 + 0.12}] [expr {$bx + $half - 0.12}] [expr {$ty + $tw / 2.0 - 0.12}]
+    } elseif {$net eq "cm"} {
+        set bottom [expr {$strap_bottom + 0.3}]
+        via_area via3 [expr {$bx - $half + 0.12}] [expr {$strap_bottom + 0.42}] [expr {$bx + $half - 0.12}] [expr {$strap_top - 0.3}]
+    }
+    rect metal3 [expr {$bx - $half}] $bottom [expr {$bx + $half}] $top
+    lappend verticals [list $net [expr {$bx - $half}] $bottom [expr {$bx + $half}] $top]
 }
+
+# cm strap over the shunt switches, out to the cm bus, with a metal3 sheet up from each switch
+set strap_left [expr {$shunts_from - 1.0}]
+set strap_right [expr {[dict get $bus_x cm] + [bus_width cm] / 2.0}]
+rect metal4 $strap_left $strap_bottom $strap_right $strap_top
+foreach sheet $sheets {
+    lassign $sheet left right low
+    rect metal3 $left $low $right [expr {$strap_top - 0.2}]
+    via_area via3 [expr {$left + 0.12}] [expr {$strap_bottom + 0.3}] [expr {$right - 0.12}] [expr {$strap_top - 0.42}]
+    lappend verticals [list cm $left $low $right [expr {$strap_top - 0.2}]]
+}
+puts "cm strap: x [format %.2f $strap_left] to [format %.2f $strap_right], y [format %.2f $strap_bottom] to [format %.2f $strap_top]"
+
+# no two nets' metal3 closer than its spacing
+set clashes {}
+set count [llength $verticals]
+for {set a 0} {$a < $count} {incr a} {
+    lassign [lindex $verticals $a] net_a left_a low_a right_a high_a
+    for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+        lassign [lindex $verticals $b] net_b left_b low_b right_b high_b
+        if {!($left_b < $right_a + 0.3 && $left_a < $right_b + 0.3 && $low_b < $high_a + 0.3 && $low_a < $high_b + 0.3)} continue
+        if {$net_a eq $net_b} {
+            # one net's metal3 close but apart is joined, since spacing knows no nets
+            set low [expr {max($low_a, $low_b)}]
+            set high [expr {min($high_a, $high_b)}]
+            set left [expr {max($left_a, $left_b)}]
+            set right [expr {min($right_a, $right_b)}]
+            if {$high > $low && $left > $right} {
+                rect metal3 $right $low $left $high
+            } elseif {$right > $left && $low > $high} {
+                rect metal3 $left $high $right $low
+            } elseif {!($high >= $low && $right >= $left)} {
+                error "metal3 of $net_a meets itself corner to corner near [format %.2f $left_a], [format %.2f $low_a]"
+            }
+            continue
+        }
+        if {1} {
+            lappend clashes "$net_a at [format %.2f $left_a]..[format %.2f $right_a] and $net_b at [format %.2f $left_b]..[format %.2f $right_b]"
+        }
+    }
+}
+if {$clashes ne ""} { error "metal3 too close: [join $clashes {; }]" }
+
+# ports
+proc first_row {net} { tcl::mathfunc::min {*}[dict get $::bus_rows $net] }
+label_port in metal3 [dict get $bus_x in] [first_row in]
+label_port term metal3 [dict get $bus_x term] [first_row term]
+label_port cm metal4 [expr {($shunts_from + $shunts_to) / 2.0}] [expr {($strap_top + $strap_bottom) / 2.0}]
+label_port vss metal3 $lane_x $vss_y
+foreach net {vdd a0 a1 a2 a3 t80 t81 t82} {
+    lassign [dict get $tracks_b $net] y width lo
+    label_port $net metal4 [expr {$lo + 0.2}] $y
+}
+
+puts [format "cell: x %.2f to %.2f, y %.2f to %.2f, %.0f um2" $cell_left $cell_right $cell_bottom $ay2 \
+    [expr {($cell_right - $cell_left) * ($ay2 - $cell_bottom)}]]
 
 select top cell
 cd $out
