@@ -55,7 +55,7 @@ def flips(width, height):
     ]
 
 
-def measure(path):
+def measure(path, within=None):
     layout = db.Layout()
     try:
         layout.read(path)
@@ -67,8 +67,11 @@ def measure(path):
     top = tops[0]
 
     bodies = unit_bodies(layout, top)
+    if within is not None:
+        box = db.DBox(*within).to_itype(layout.dbu)
+        bodies = [polygon for polygon in bodies if box.contains(polygon.bbox().p1) and box.contains(polygon.bbox().p2)]
     if not bodies:
-        fail("%s holds no res_high_po unit body" % path)
+        fail("%s holds no res_high_po unit body%s" % (path, "" if within is None else " in the box"))
     sizes = {(polygon.bbox().width(), polygon.bbox().height()) for polygon in bodies}
     sizes = {tuple(sorted(size)) for size in sizes}
     if len(sizes) != 1 or not all(polygon.is_box() for polygon in bodies):
@@ -103,11 +106,20 @@ def where(polygon, unit):
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: unit_metal.py GDS", file=sys.stderr)
+    arguments = sys.argv[1:]
+    within = None
+    if len(arguments) == 6 and arguments[1] == "--within":
+        try:
+            within = [float(value) for value in arguments[2:]]
+        except ValueError:
+            within = []
+        if len(within) != 4 or within[0] >= within[2] or within[1] >= within[3]:
+            fail("--within takes LEFT BOTTOM RIGHT TOP in um, got %s" % " ".join(arguments[2:]))
+    elif len(arguments) != 1:
+        print("usage: unit_metal.py GDS [--within LEFT BOTTOM RIGHT TOP]", file=sys.stderr)
         sys.exit(2)
-    path = sys.argv[1]
-    bodies, unit, size, results = measure(path)
+    path = arguments[0]
+    bodies, unit, size, results = measure(path, within)
 
     print("%d unit bodies of %.3f x %.3f um, tolerance %.3f um2" % (len(bodies), size[0], size[1], TOLERANCE_UM2))
     print("%-5s %9s %9s %9s %9s" % ("layer", "least", "most", "spread", "shape"))

@@ -15,8 +15,8 @@ proc layout_of {name args} {
     return $path
 }
 
-proc check {path} {
-    set status [catch {exec $::python $::script $path 2>@1} output]
+proc check {path args} {
+    set status [catch {exec $::python $::script $path {*}$args 2>@1} output]
     list $status [regsub {\nchild process exited abnormally$} $output {}]
 }
 
@@ -56,6 +56,20 @@ test moved_strap {a strap of equal area over another part of the body fails on s
     met1 [layout_of moved 0:2 2:2]
 } -result {1 {2.8200 2.8200 0.0000 5.6400} FAIL}
 
+test within_box {a box around the equal bodies leaves out the longer strap beyond it} -body {
+    set path [layout_of boxed 0:2 0:2 0:4]
+    list [lindex [check $path] 0] [lindex [check $path --within -1 -1 15 10] 0]
+} -result {1 0}
+
+test within_box_empty {a box that holds no body fails} -body {
+    check [layout_of boxed_empty 0:2] --within 100 100 200 200
+} -match glob -result {1 {unit_metal: * holds no res_high_po unit body in the box}}
+
+test within_box_garbled {a box that is not four increasing numbers fails} -body {
+    set path [layout_of boxed_garbled 0:2]
+    list [check $path --within 0 0 x 10] [check $path --within 10 0 0 10]
+} -match glob -result {{1 {unit_metal: --within takes *}} {1 {unit_metal: --within takes *}}}
+
 test no_unit_body {metal without a unit body fails} -body {
     check [layout_of none none]
 } -match glob -result {1 {unit_metal: * holds no res_high_po unit body}}
@@ -69,10 +83,15 @@ test missing_gds {a missing GDS fails} -body {
     check [file join $work no_such.gds]
 } -match glob -result {1 {unit_metal: cannot read *}}
 
-# the drawn cell, built here if missing or older than its script
-test drawn_cell_equal_metal {every unit body of the drawn att_core has the same metal over it} -body {
+# the drawn cell, built here if missing or older than its script; the gate resistors below the
+# array set no ratio, so only the array's box, which the script prints, is checked
+test drawn_cell_equal_metal {every unit body of the drawn att_core's array has the same metal over it} -body {
     exec make -C $root layout
-    lassign [check [file join $root build layout att_core.gds]] status output
+    set handle [open [file join $root build layout att_core.log]]
+    set log [read $handle]
+    close $handle
+    if {![regexp -line {^array: (\S+) (\S+) (\S+) (\S+)$} $log -> left bottom right top]} { error "no array box in the layout log" }
+    lassign [check [file join $root build layout att_core.gds] --within $left $bottom $right $top] status output
     if {$status} { puts $output }
     list $status [regexp -line {^PASS} $output]
 } -result {0 1}
