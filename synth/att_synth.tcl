@@ -10,6 +10,7 @@ namespace eval att {
     variable trimStep 0.05
     variable trimNominal 4
     variable groupLimit 70
+    variable restartAbove 0.06
 }
 
 proc att::par {a b} {
@@ -235,6 +236,7 @@ proc att::fit_cost {design power vector} {
 # all eight resistors at once, from matched tees, through smoother norms to the worst error
 proc att::fit {design} {
     variable bits
+    variable restartAbove
     set vector {}
     foreach bit $bits {
         lassign [matched_tee 1000.0 $bit] r1 r2
@@ -243,7 +245,20 @@ proc att::fit {design} {
         lappend vector [expr {log($r1)}] [expr {log($r2)}]
     }
     foreach {power scale iterations} {2 0.1 1500 8 0.03 1500 max 0.03 1000 max 0.01 1000 max 0.03 1000 max 0.003 1000} {
-        lassign [nelder_mead [list att::fit_cost $design $power] $vector $scale $iterations] vector
+        lassign [nelder_mead [list att::fit_cost $design $power] $vector $scale $iterations] vector value
+    }
+
+    # Wiring can leave the fit in a poorer minimum. Only then are the last stages repeated from
+    # their own result, because at zero wiring the repeat trades units for a worse trim code.
+    set worst [lindex [worst [step_errors [with_resistors $design $vector]]] 1]
+    if {abs($worst) > $restartAbove} {
+        set last Inf
+        for {set round 0} {$round < 40 && $value < $last - 1e-6} {incr round} {
+            set last $value
+            foreach scale {0.03 0.003} {
+                lassign [nelder_mead [list att::fit_cost $design max] $vector $scale 1000] vector value
+            }
+        }
     }
     with_resistors $design $vector
 }
