@@ -5,28 +5,28 @@ V {}
 S {}
 E {}
 T {1k source, 2 units in parallel} 40 -70 0 0 0.2 0.2 {}
-T {r1 74.10 ohm each side} 260 -70 0 0 0.2 0.2 {}
-T {r1 235.4 ohm each side} 1100 -70 0 0 0.2 0.2 {}
-T {r1 483.5 ohm each side} 1940 -70 0 0 0.2 0.2 {}
-T {r1 40.83 ohm each side} 3380 -70 0 0 0.2 0.2 {}
+T {r1 62.52 ohm each side} 260 -70 0 0 0.2 0.2 {}
+T {r1 266.7 ohm each side} 1100 -70 0 0 0.2 0.2 {}
+T {r1 495.4 ohm each side} 1940 -70 0 0 0.2 0.2 {}
+T {r1 46.53 ohm each side} 3380 -70 0 0 0.2 0.2 {}
 T {2.65 ohm at tt, sized by thd against capacitance, 16 fingers of 20 um} 1520 -200 0 0 0.2 0.2 {}
 T {1k, rg x cg of every bit as in the 320 um switch} 1580 -330 0 0 0.2 0.2 {}
 T {2.65 ohm at tt, sized by thd against capacitance, 16 fingers of 20 um} 2660 -200 0 0 0.2 0.2 {}
 T {1k, rg x cg of every bit as in the 320 um switch} 2720 -330 0 0 0.2 0.2 {}
-T {r2 4377 ohm} 380 400 0 0 0.2 0.2 {}
+T {r2 4401 ohm} 380 400 0 0 0.2 0.2 {}
 T {28.3 ohm at tt, 0.65% of arm} 660 710 0 0 0.2 0.2 {}
 T {8k for 30 um} 380 710 0 0 0.2 0.2 {}
-T {r2 2167 ohm} 1220 300 0 0 0.2 0.2 {}
+T {r2 2445 ohm} 1220 300 0 0 0.2 0.2 {}
 T {14.1 ohm at tt, 0.65% of arm} 1500 710 0 0 0.2 0.2 {}
 T {4k for 60 um} 1220 710 0 0 0.2 0.2 {}
-T {r2 1100 ohm, trim branches in parallel} 1950 350 0 0 0.2 0.2 {}
+T {r2 1119 ohm, trim branches in parallel} 1950 350 0 0 0.2 0.2 {}
 T {7.1 ohm at tt, 0.64% of arm} 2340 710 0 0 0.2 0.2 {}
 T {2k for 120 um} 2060 710 0 0 0.2 0.2 {}
-T {0.05 db branch 7.846e+04 ohm} 2540 590 0 0 0.2 0.2 {}
-T {0.1 db branch 3.945e+04 ohm} 2780 590 0 0 0.2 0.2 {}
-T {0.2 db branch 1.961e+04 ohm} 3020 590 0 0 0.2 0.2 {}
+T {0.05 db branch 7.802e+04 ohm} 2540 590 0 0 0.2 0.2 {}
+T {0.1 db branch 3.868e+04 ohm} 2780 590 0 0 0.2 0.2 {}
+T {0.2 db branch 1.901e+04 ohm} 3020 590 0 0 0.2 0.2 {}
 T {trim switches 437 ohm, 0.6% to 2.2% of branch} 3120 220 0 0 0.2 0.2 {}
-T {r2 2106 ohm} 3300 300 0 0 0.2 0.2 {}
+T {r2 2112 ohm} 3300 300 0 0 0.2 0.2 {}
 T {14.1 ohm at tt, 0.67% of arm} 3580 710 0 0 0.2 0.2 {}
 T {4k for 60 um} 3300 710 0 0 0.2 0.2 {}
 T {1k termination, 2 units in parallel} 3840 310 0 0 0.2 0.2 {}
@@ -91,6 +91,7 @@ N 2600 -200 2560 -200 {}
 N 2600 -260 2600 -300 {}
 N 600 0 600 170 {}
 N 600 380 600 420 {}
+N 600 420 600 480 {}
 N 600 480 600 640 {}
 N 600 700 600 760 {}
 N 600 670 630 670 {}
@@ -116,6 +117,7 @@ N 2760 490 2760 620 {}
 N 3000 170 3000 200 {}
 N 3000 230 3030 230 {}
 N 3000 490 3000 530 {}
+N 3000 530 3000 590 {}
 N 3000 590 3000 620 {}
 N 2280 620 3000 620 {}
 N 3520 0 3520 220 {}
@@ -239,32 +241,32 @@ L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 0 3 1 {name=Rb1a[27:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 0 3 1 {name=Rb1a[32:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 0 3 1 {name=Rb1b[27:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 0 3 1 {name=Rb1b[32:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1140 0 3 1 {name=Rb4a1[17:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 1140 0 3 1 {name=Rb4a1[15:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1340 0 3 1 {name=Rb4a2[17:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 1340 0 3 1 {name=Rb4a2[15:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1540 0 3 1 {name=Rb4b1[17:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 1540 0 3 1 {name=Rb4b1[15:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1760 0 3 1 {name=Rb4b2[17:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 1760 0 3 1 {name=Rb4b2[15:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -274,7 +276,7 @@ L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2180 0 3 1 {name=Rb8a2[24:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 2180 0 3 1 {name=Rb8a2[21:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -284,17 +286,17 @@ L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3060 0 3 1 {name=Rb8b2[24:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 3060 0 3 1 {name=Rb8b2[21:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3420 0 3 1 {name=Rb2a1[49:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 3420 0 3 1 {name=Rb2a1[43:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3670 0 3 1 {name=Rb2b1[49:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 3670 0 3 1 {name=Rb2b1[43:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -344,12 +346,7 @@ L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 350 0 0 {name=Rb1s2[9:1]
-L=7.48
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 450 0 0 {name=Rb1s3[13:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 350 0 0 {name=Rb1s2[5:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -374,12 +371,12 @@ L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1440 250 0 0 {name=Rb4s1[2:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 1440 250 0 0 {name=Rb4s1
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1440 350 0 0 {name=Rb4s2[3:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 1440 350 0 0 {name=Rb4s2[9:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -409,12 +406,12 @@ L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2280 350 0 0 {name=Rb8s2[5:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 2280 350 0 0 {name=Rb8s2[6:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2280 450 0 0 {name=Rb8s3[10:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 2280 450 0 0 {name=Rb8s3[7:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -479,7 +476,7 @@ L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2760 460 0 0 {name=Rt12[2:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 2760 460 0 0 {name=Rt12[3:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -504,12 +501,7 @@ L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3000 460 0 0 {name=Rt22[3:1]
-L=7.48
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3000 560 0 0 {name=Rt23[4:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 3000 460 0 0 {name=Rt22[2:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -519,7 +511,7 @@ L=7.48
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3520 350 0 0 {name=Rb2s2[19:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 3520 350 0 0 {name=Rb2s2[18:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -920,8 +912,6 @@ C {lab_pin.sym} 600 220 0 0 {name=l42 sig_type=std_logic lab=m1,b1s_0}
 C {lab_pin.sym} 600 280 0 0 {name=l43 sig_type=std_logic lab=b1s_0,b1s_1}
 C {lab_pin.sym} 580 350 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 320 0 0 {name=l45 sig_type=std_logic lab=b1s_1}
-C {lab_pin.sym} 580 450 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 380 0 0 {name=l47 sig_type=std_logic lab=b1s_2}
 C {lab_pin.sym} 600 480 0 0 {name=l48 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 630 670 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 670 0 0 {name=l50 sig_type=std_logic lab=g1sh}
@@ -934,7 +924,7 @@ C {lab_pin.sym} 1440 280 0 0 {name=l56 sig_type=std_logic lab=b4s_0}
 C {lab_pin.sym} 1440 380 0 0 {name=l57 sig_type=std_logic lab=b4s_1}
 C {lab_pin.sym} 1440 480 0 0 {name=l200 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1420 450 0 0 {name=l201 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1440 450 0 0 {name=Rb4s3[4:1]
+C {sky130_fd_pr/res_high_po_1p41.sym} 1440 450 0 0 {name=Rb4s3[9:1]
 L=7.48
 model=res_high_po_1p41
 spiceprefix=X
@@ -977,8 +967,6 @@ C {lab_pin.sym} 3000 330 0 0 {name=l94 sig_type=std_logic lab=n82,t2_[0..7]}
 C {lab_pin.sym} 3000 390 0 0 {name=l95 sig_type=std_logic lab=t2_[0..7],t2_8}
 C {lab_pin.sym} 2980 460 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 430 0 0 {name=l97 sig_type=std_logic lab=t2_8}
-C {lab_pin.sym} 2980 560 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3000 490 0 0 {name=l99 sig_type=std_logic lab=t2_9}
 C {lab_pin.sym} 3500 250 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3500 350 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 280 0 0 {name=l102 sig_type=std_logic lab=b2s_0}

@@ -64,6 +64,9 @@ set pitch_x 1.89
 set pitch_y 12.16
 set array [place sky130_fd_pr__res_high_po_1p41 xr 0 0 [list l 7.48 nx [expr {$columns + 2}] m [expr {$rows + 2}]]]
 lassign $array ax1 ay1 ax2 ay2
+# the unit_metal check reads this box: only the array's units need equal metal, the gate
+# resistors below it set no ratio
+puts [format "array: %.3f %.3f %.3f %.3f" $ax1 $ay1 $ax2 $ay2]
 set cx [expr {floor(round(($ax1 + $ax2) * 200) / 2.0) / 200.0}]
 set cy [expr {floor(round(($ay1 + $ay2) * 200) / 2.0) / 200.0}]
 
@@ -73,7 +76,7 @@ proc row_y {j} { expr {$::cy + ($j - ($::rows + 2) / 2.0) * $::pitch_y} }
 # units of each group, with the two nets they join
 set group_nets {
     Rs {in p0} Rt {term cm}
-    Rb1a {m1 p0} Rb1b {p1 m1} Rb1s1a {m1 b1s_0} Rb1s1b {b1s_0 b1s_1} Rb1s2 {b1s_1 b1s_2} Rb1s3 {b1s_2 x1}
+    Rb1a {m1 p0} Rb1b {p1 m1} Rb1s1a {m1 b1s_0} Rb1s1b {b1s_0 b1s_1} Rb1s2 {b1s_1 x1}
     Rb4a1 {p1 b4a_0} Rb4a2 {b4a_0 m4} Rb4b1 {m4 b4b_0} Rb4b2 {b4b_0 p2} Rb4s1 {m4 b4s_0} Rb4s2 {b4s_0 b4s_1} Rb4s3 {b4s_1 x4}
     Rb8a1 {p2 b8a_0} Rb8a2 {b8a_0 m8} Rb8b1 {m8 b8b_0} Rb8b2 {b8b_0 p3} Rb8s1 {m8 b8s_0} Rb8s2 {b8s_0 b8s_1} Rb8s3 {b8s_1 x8}
     Rb2a1 {p3 m2} Rb2b1 {m2 term} Rb2s1 {m2 b2s_0} Rb2s2 {b2s_0 x2}
@@ -82,16 +85,16 @@ set group_nets {
 # units of each group as the synthesis quantised them (synth/att_synth.out)
 set group_units {
     Rs 2 Rt 2
-    Rb1a 27 Rb1b 27 Rb1s1a 1 Rb1s1b 1 Rb1s2 9 Rb1s3 13
-    Rb4a1 17 Rb4a2 17 Rb4b1 17 Rb4b2 17 Rb4s1 2 Rb4s2 3 Rb4s3 4
-    Rb8a1 5 Rb8a2 24 Rb8b1 5 Rb8b2 24 Rb8s1 4 Rb8s2 5 Rb8s3 10
-    Rb2a1 49 Rb2b1 49 Rb2s1 1 Rb2s2 19
+    Rb1a 32 Rb1b 32 Rb1s1a 1 Rb1s1b 1 Rb1s2 5
+    Rb4a1 15 Rb4a2 15 Rb4b1 15 Rb4b2 15 Rb4s1 1 Rb4s2 9 Rb4s3 9
+    Rb8a1 5 Rb8a2 21 Rb8b1 5 Rb8b2 21 Rb8s1 4 Rb8s2 6 Rb8s3 7
+    Rb2a1 43 Rb2b1 43 Rb2s1 1 Rb2s2 18
 }
 
 # groups that each kind of row holds
 set row_kinds {
-    bit1a {Rs Rb1a Rb1b Rb1s1a Rb1s2 Rb1s3}
-    bit1b {Rs Rb1a Rb1b Rb1s1b Rb1s2 Rb1s3}
+    bit1a {Rs Rb1a Rb1b Rb1s1a Rb1s2}
+    bit1b {Rs Rb1a Rb1b Rb1s1b Rb1s2}
     bit4a {Rb4a1 Rb4a2 Rb4b1 Rb4b2 Rb4s1 Rb4s2 Rb4s3}
     bit4b {Rb4a1 Rb4a2 Rb4b1 Rb4b2 Rb4s1 Rb4s2 Rb4s3}
     bit8a {Rb8a1 Rb8a2 Rb8b1 Rb8b2 Rb8s1 Rb8s2 Rb8s3}
@@ -103,7 +106,7 @@ set row_kinds {
 
 # nets on the upper pads of each kind of row; the others are on the lower pads
 set upper_nets {
-    bit1a {m1 in b1s_1 x1} bit1b {m1 in b1s_0 b1s_2}
+    bit1a {m1 in b1s_1} bit1b {m1 in b1s_0 x1}
     bit4a {m4 p1 p2 b4s_1} bit4b {m4 p1 p2 b4s_1}
     bit8a {m8 p2 p3 b8s_1} bit8b {m8 p2 p3 b8s_1}
     bit2a {m2 x2 cm} bit2m {m2 x2 cm} bit2b {m2 x2 cm}
@@ -187,12 +190,12 @@ proc nodes {first prefix from to last} {
     return $list
 }
 
-# trims: 39 in series, 19 in series with 2, 9 in series with 3 and 4
+# trims: 39 in series, 19 in series with 3, 9 in series with 2
 set t0 [nodes n80 t0_ 0 37 x8]
-set trim_a [concat [chain [lrange $t0 0 20] 1] \
-    [chain [nodes n82 t2_ 0 8 ""] 1] [parallel 3 t2_9 t2_8] [parallel 4 t2_9 x8]]
-set trim_b [concat [chain [lrange $t0 20 end] 1] \
-    [chain [nodes n81 t1_ 0 18 ""] 0] [parallel 2 t1_18 x8]]
+set trim_a [concat [chain [lrange $t0 0 21] 1] \
+    [chain [nodes n82 t2_ 0 8 ""] 1] [parallel 2 x8 t2_8]]
+set trim_b [concat [chain [lrange $t0 21 end] 1] \
+    [chain [nodes n81 t1_ 0 18 ""] 0] [parallel 3 t1_18 x8]]
 
 set row_units [list \
     [bit_row bit2a] [bit_row bit1a] [bit_row bit4a] [bit_row bit8a] \
@@ -216,16 +219,16 @@ for {set j 0} {$j < $rows + 2} {incr j} {
     lappend grid $line
 }
 
-proc local_net {net} { expr {[regexp {^t[0-2]_[0-9]+$} $net] && $net ne "t0_19"} }
+proc local_net {net} { expr {[regexp {^t[0-2]_[0-9]+$} $net] && $net ne "t0_20"} }
 
 # row tracks
-# Every row has the same four track slots above and below, each drawn on metal2 and metal3
-# stitched together, and every unit the same two metal1 straps down to the last slot, so
-# each unit body sees the same metal. A slot that no net takes is tied to vss at the ring.
+# Every row has the same four metal2 track slots above and below, and every unit the same two
+# metal1 straps down to the last slot, so each unit body sees the same metal. A slot that no
+# net takes is tied to vss at the ring. Metal3 over the tracks would halve their resistance,
+# but it cost 1.3 MHz of state-0 bandwidth, and the synthesis takes the wiring in.
 set slots 4
-set track_width 1.3
+set track_width 1.0
 set track_pitch 1.45
-set slot_metal3 1.1
 set pad_half 0.655
 set upper_pad {9.765 11.87}
 set lower_pad {0.29 2.395}
@@ -241,10 +244,10 @@ set reach_low [expr {[slot_y low [expr {$slots - 1}]] + $track_width / 2.0}]
 set array_left [expr {[column_x 0] - $pad_half}]
 set array_right [expr {[column_x [expr {$columns + 1}]] + $pad_half}]
 
-# buses beside the array, nearest first; the arms' own nets are wide and nearest
-set left_buses {p1 p2 p3 in p0 b4a_0 b4b_0 b8a_0 b8b_0 b1s_0 b1s_1 b1s_2 b4s_0 b4s_1 b8s_0 b8s_1 b2s_0 t0_19}
+# buses beside the array, nearest first; the series path's nets are wide and nearest
+set left_buses {p1 p2 p3 in p0 b4a_0 b4b_0 b8a_0 b8b_0 b1s_0 b1s_1 b4s_0 b4s_1 b8s_0 b8s_1 b2s_0 t0_20}
 set right_buses {x8 cm m8 x4 m4 x2 x1 term m2 m1 n80 n81 n82}
-set bus_widths {p1 3.0 p2 3.0 p3 3.0 x1 3.0 x2 3.0 x4 3.0 x8 3.0 cm 4.0 in 2.0 p0 2.0 term 2.0 m1 2.0 m2 2.0 m4 2.0 m8 2.0}
+set bus_widths {p1 3.0 p2 3.0 p3 3.0 x1 1.5 x2 1.5 x4 1.5 x8 1.5 cm 4.0 in 2.0 p0 2.0 term 2.0 m1 2.0 m2 2.0 m4 2.0 m8 2.0}
 set bus_gap 0.4
 set bus_clearance 2.0
 
@@ -256,7 +259,8 @@ foreach net $left_buses {
     dict set bus_x $net [expr {$edge - [bus_width $net] / 2.0}]
     set edge [expr {$edge - [bus_width $net] - $bus_gap}]
 }
-set cell_left [expr {$edge - 2.6}]
+# the extra 1.2 um keeps the upper tier where channel a's tracks pack into its height
+set cell_left [expr {$edge - 3.8}]
 set edge [expr {$array_right + 0.615 + $bus_clearance}]
 foreach net $right_buses {
     dict set bus_x $net [expr {$edge + [bus_width $net] / 2.0}]
@@ -290,8 +294,9 @@ for {set j 0} {$j < $rows + 2} {incr j} {
         for {set k 0} {$k < $slots} {incr k} {
             set y [expr {$base + [slot_y $side $k]}]
             set net [lindex $nets $k]
-            set x1 $array_left
-            set x2 $array_right
+            # past the ring units' outer edges, so they see the same track metal as the others
+            set x1 [expr {$array_left - 0.1}]
+            set x2 [expr {$array_right + 0.1}]
             if {$net ne ""} {
                 set bx [dict get $bus_x $net]
                 set half [expr {[bus_width $net] / 2.0}]
@@ -300,12 +305,6 @@ for {set j 0} {$j < $rows + 2} {incr j} {
                 dict lappend bus_rows $net $y
             }
             rect metal2 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
-            rect metal3 $array_left [expr {$y - $slot_metal3 / 2.0}] $array_right [expr {$y + $slot_metal3 / 2.0}]
-            for {set i 0} {$i < $columns + 2} {incr i} {
-                set x [column_x $i]
-                via_area via2 [expr {$x - 0.2}] [expr {$y - 0.42}] [expr {$x + 0.2}] [expr {$y + 0.42}]
-                if {$i <= $columns} { via_area via2 [expr {$x + 0.7}] [expr {$y - 0.42}] [expr {$x + 1.2}] [expr {$y + 0.42}] }
-            }
             if {$net eq ""} {
                 foreach i [list 0 [expr {$columns + 1}]] {
                     set sx [expr {[column_x $i] + ($side eq "up" ? 0.2 - $pad_half : $pad_half - 0.2)}]
@@ -369,7 +368,7 @@ foreach i [list 0 [expr {$columns + 1}]] side {-1 1} {
 # switches and capacitors, whose ladder pins rise by metal3 to metal4 tracks in channel a
 # above them; every gate, supply and driver pin goes by metal3 to channel b between the tiers.
 set channel_a_top [expr {$ay1 - 1.5}]
-set channel_a_height 22.5
+set channel_a_height 22.4
 set strap_height 8.0
 set tier_a_height 27.0
 set channel_b_height 14.1
@@ -379,7 +378,7 @@ set strap_bottom [expr {$strap_top - $strap_height}]
 set tier_a_top [expr {$strap_bottom - 1.0}]
 set channel_b_top [expr {$tier_a_top - $tier_a_height - 1.0}]
 set tier_b_top [expr {$channel_b_top - $channel_b_height}]
-set cell_bottom [expr {$tier_b_top - $tier_b_height - 1.0}]
+set cell_bottom [expr {$tier_b_top - $tier_b_height - 0.8}]
 
 set pins {}
 set risers {}
@@ -504,6 +503,16 @@ proc mos {generator name w nf gate source drain body} {
     finish $name $x1 $y1 [expr {max($x2, $bx + 0.2)}] $y2
 }
 
+# via1 along each source and drain strip of a switch, over the half of the finger on the side
+# of its bar; the bar itself stays clear of the gate pin at the finger's middle
+proc strip_vias {cx nf sy dy reach} {
+    for {set s 0} {$s <= $nf} {incr s} {
+        set sx [expr {$cx + ($s - $nf / 2.0) * 0.48}]
+        set y [expr {$s % 2 == 0 ? $sy : $dy}]
+        via_area via1 [expr {$sx - 0.13}] [expr {$y - $reach}] [expr {$sx + 0.13}] [expr {$y + $reach}]
+    }
+}
+
 # a series switch: the drain bar rises as a metal3 plate as wide as the device, the source bar
 # runs out left past the gate to a wide column of its own
 proc series {name w nf gate source drain} {
@@ -521,12 +530,7 @@ proc series {name w nf gate source drain} {
     set sy [expr {$cy - $offset}]
     set dy [expr {$cy + $offset}]
     set bar [expr {min($offset - 0.08, 1.5)}]
-    for {set s 0} {$s <= $nf} {incr s} {
-        set sx [expr {$cx + ($s - $nf / 2.0) * 0.48}]
-        foreach shift {-0.9 0 0.9} {
-            if {$s % 2 == 0} { via via1 $sx [expr {$sy + $shift}] } else { via via1 $sx [expr {$dy + $shift}] }
-        }
-    }
+    strip_vias $cx $nf $sy $dy [expr {$offset - 0.3}]
 
     # drain plate, its via2 between the drain strips' via1
     set plate_left [expr {$cx - $half - 0.3}]
@@ -566,12 +570,7 @@ proc shunt {name w nf gate drain} {
     set sy [expr {$cy + $offset}]
     set dy [expr {$cy - $offset}]
     set bar [expr {min($offset - 0.08, 1.5)}]
-    for {set s 0} {$s <= $nf} {incr s} {
-        set sx [expr {$cx + ($s - $nf / 2.0) * 0.48}]
-        foreach shift {-0.9 0 0.9} {
-            if {$s % 2 == 0} { via via1 $sx [expr {$sy + $shift}] } else { via via1 $sx [expr {$dy + $shift}] }
-        }
-    }
+    strip_vias $cx $nf $sy $dy [expr {$offset - 0.3}]
 
     set dx [expr {max($cx + $half + 1.6, $x2 + 0.2)}]
     set sheet_left [expr {$gx + 0.7}]

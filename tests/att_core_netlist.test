@@ -103,10 +103,10 @@ test netlist_matches_reference {att_core netlists to the resized design, device 
     compare_netlists $built $reference
 } -result {}
 
-test reference_size {the reference holds the resized design's 443 units, 31 transistors and 4 capacitors} -body {
+test reference_size {the reference holds the resized design's 413 units, 31 transistors and 4 capacitors} -body {
     set devices [read_devices $reference]
     list [llength [lsearch -all -index 0 $devices {x sky130_fd_pr__res_high_po_1p41}]] [llength $devices]
-} -result {443 478}
+} -result {413 448}
 
 # comparison on small netlists
 
