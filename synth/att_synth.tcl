@@ -252,15 +252,21 @@ proc att::fit {design} {
     # their own result, because at zero wiring the repeat trades units for a worse trim code.
     set worst [lindex [worst [step_errors [with_resistors $design $vector]]] 1]
     if {abs($worst) > $restartAbove} {
-        set last Inf
-        for {set round 0} {$round < 40 && $value < $last - 1e-6} {incr round} {
-            set last $value
-            foreach scale {0.03 0.003} {
-                lassign [nelder_mead [list att::fit_cost $design max] $vector $scale 1000] vector value
-            }
-        }
+        lassign [repeat_stages [list att::fit_cost $design max] $vector $value] vector
     }
     with_resistors $design $vector
+}
+
+# the last two stages again from their own result while the cost still falls, 40 rounds at most
+proc att::repeat_stages {cost vector value} {
+    set last Inf
+    for {set round 0} {$round < 40 && $value < $last - 1e-6} {incr round} {
+        set last $value
+        foreach scale {0.03 0.003} {
+            lassign [nelder_mead $cost $vector $scale 1000] vector value
+        }
+    }
+    list $vector $value
 }
 
 # quantisation to the unit

@@ -200,6 +200,34 @@ test unit_network_unreachable {a value below one full group has no network} -bod
     att::candidates 20.0 2000.0 70 0.005
 } -result {}
 
+# repeated last stages of the fit
+
+proc bowl {vector} {
+    lassign $vector x y
+    expr {pow($x - 3.0, 2) + 4.0 * pow($y + 2.0, 2) + 0.5}
+}
+
+test repeat_stages_known_answer {the repeated stages reach the bowl's minimum at (3, -2)} -body {
+    lassign [att::repeat_stages bowl {0.0 0.0} [bowl {0.0 0.0}]] vector value
+    lassign $vector x y
+    list [near $x 3.0 1e-3] [near $y -2.0 1e-3] [near $value 0.5 1e-6]
+} -result {1 1 1}
+
+test repeat_stages_stop {at the minimum one round of two stages is run and the cost is kept} -setup {
+    rename att::nelder_mead att::counted_nelder_mead
+    proc att::nelder_mead {args} {
+        incr ::stage_runs
+        att::counted_nelder_mead {*}$args
+    }
+    set ::stage_runs 0
+} -body {
+    lassign [att::repeat_stages bowl {3.0 -2.0} 0.5] vector value
+    list $::stage_runs [near $value 0.5 1e-9]
+} -cleanup {
+    rename att::nelder_mead {}
+    rename att::counted_nelder_mead att::nelder_mead
+} -result {2 1}
+
 test fit_group_limit {a series arm past one group is charged the units beyond 0.98 of the limit} -body {
     set r1 {1 25.0 2 400.0 4 400.0 8 400.0}
     set r2 {1 1e6 2 1e6 4 1e6 8 1e6}
