@@ -11,6 +11,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
 box = view.cellview(0).layout().top_cell().dbbox()
-width = 1200
-height = max(300, int(width * box.height() / box.width()) + 40)
+# the longer side 1200 pixels
+scale = 1200 / max(box.width(), box.height())
+width = max(300, int(box.width() * scale) + 40)
+height = max(300, int(box.height() * scale) + 40)
 view.save_image(sys.argv[2], width, height)
