@@ -21,8 +21,8 @@ Units of 600 Ohm (w = 1.41 um) showed 2.4 % sigma in a mismatch run, far above t
 Every resistor of att_core is now built from 2 kOhm units of w = 1.41 um and l = 7.48 um, in
 series and in parallel, and the buffer's Rf and Rg from 2.4 kOhm units (l = 9.214 um), 9 and 7
 segments of 6 units in parallel. Low-value arms need many units in parallel: each series arm of the
-1 dB bit is 27 units in parallel, of the 2 dB bit 49. The ladder, its trim and its two ports use
-430 units (synthesis output).
+1 dB bit is 32 units in parallel, of the 2 dB bit 43. The ladder, its trim and its two ports use
+400 units (synthesis output).
 
 Model bins
 ----------
@@ -468,55 +468,60 @@ Layout of att_core
 
 ``make layout`` runs layout/att_core.tcl in Magic and writes build/layout/att_core.gds. Every
 device comes from the kit's generators. signoff/att_core.toml checks the cell (drc with KLayout
-and Magic, lvs with netgen, extraction) and simulates its own bench on the extracted netlist, and
-signoff/maat_ladder.toml and signoff/crossings.toml simulate every bench with that extraction in
-place of the schematic.
+and Magic, lvs with netgen, extraction) and simulates its own bench on Magic's RC extraction of
+it. signoff/maat_ladder.toml and signoff/crossings.toml simulate every bench with the
+capacitance-only extraction in place of the schematic.
+
+The cell is 39,444 um2 (the GDS bounding box, as signoff measures it), of which the resistor array
+with its guard ring takes 12,827 um2. This is the second drawing. The first one (83,524 um2)
+signed off on its capacitance-only extraction, and its RC extraction then showed 25 to 36 Ohm of
+wiring in several arms (design review, finding F1).
 
 Resistor array
 ~~~~~~~~~~~~~~
 
 The array is one generator call of 42 by 13 units (1.89 um by 12.16 um pitch) inside the kit's
 guard ring. Its outer ring of units are dummies, each shorted by a metal1 strap and tied to the
-guard ring. The 40 by 11 inner units hold the 430 units of the ladder, trims, Rs and Rt. Each bit
-has two rows (bit 2 has three) placed in mirror about the middle row, in the order 2, 1, 4, 8,
-trim, 2, trim, 8, 4, 1, 2 from the bottom, and within a row the units of every arm are spread in
-proportion to their count, so the centroid of each arm lies near the centre of the array. Rs sits
-in the bit 1 rows and Rt in the middle bit 2 row. The trim chains are laid as serpentines in the
-two trim rows, their inner nodes joined pad to pad.
+guard ring. The 40 by 11 inner units hold the 400 units of the ladder, trims, Rs and Rt, and 146
+units of the array are dummies. Each bit has two rows (bit 2 has three) placed in mirror about the
+middle row, in the order 2, 1, 4, 8, trim, 2, trim, 8, 4, 1, 2 from the bottom, and within a row
+the units of every arm are spread in proportion to their count, so the centroid of each arm lies
+near the centre of the array. Rs sits in the bit 1 rows and Rt in the middle bit 2 row. The trim
+chains are laid as serpentines in the two trim rows, their inner nodes joined pad to pad.
 
 The resistor network of every row is a tree, so each net of a row can be put on the upper or on the
-lower pads alone. Nets of the upper pads run on metal2 tracks (1 um wide, 1.4 um pitch) in the
-upper half of the row and nets of the lower pads in the lower half, and each pad reaches its track
-by a metal1 strap over its own unit with two via1. Tracks end on metal3 buses (1 um wide, cm
-4 um) beside the array through four via2: internal nodes and ``in`` on the left, the nodes that go
-to switches and capacitors, ``term`` and ``cm`` on the right.
-
-A metal2 track of 1 um width over the 80 um row has about 10 Ohm end to end (0.125 Ohm per
-square). Fed from one end by units spread along it, it adds roughly a third of that to its arm.
-An Ohm in a series arm moves a step by about 0.004 dB against the 1 kOhm of the ports, and in the 1
-and 2 dB bits the series arms are present in both states, so the error cancels there.
+lower pads alone. Every row has four metal2 track slots (1.0 um wide, 1.45 um pitch) over the
+upper half of its units and four over the lower half, and every unit has the same two metal1
+straps (0.4 um) from its pads down to the last slot, each with two via1 where its net's track
+runs. A slot that no net of the row takes is tied to vss at the ring, so the metal over every unit
+body is the same. ``tests/unit_metal.test`` checks this on the drawn cell, within the array's box
+that the script prints: the 13 gate resistors below the array set no ratio and are left out. The
+tracks end on metal3 buses beside the array through via2 arrays: the series path (p1 to p3 at
+3 um, ``in`` and p0 at 2 um) and the inner nodes on the left, the arm nodes, ``term`` and ``cm``
+(4 um) on the right, with x1 to x8 at 1.5 um.
 
 Devices and wiring
 ~~~~~~~~~~~~~~~~~~
 
-The switches, gate resistors, inverters and MIM capacitors stand in one row below the array, tops
-aligned, from left to right: the trim inverters and trim switches, the bit 8 driver with Rg8se,
-M8se and M4se, Rg4se and the bit 4 driver, Rg8sh and Rg4sh, the four shunt switches side by side,
-Rg2sh, Rg1sh, the bit 2 and bit 1 drivers, and Cc8, Cc4, Cc2 and Cc1. Between the array and the row
-runs a channel of metal4 tracks (0.8 um wide, 1.4 um pitch), each net on one track and nets whose
-spans do not overlap sharing a track (left-edge packing, 16 tracks), with the cm strap below them. Every pin rises on a metal3 stub (0.5 um) to
-its net's track, and the buses on the right of the array come down into the channel. The script
-stops if two stubs stand closer than 0.85 um, if a device reaches the channel, or if a generator
-returns another size than asked. The ports are ``in`` and ``term`` on their metal3 buses, ``cm``
-on the metal4 strap, ``vss`` on a metal1 dummy strap of the array, and ``vdd``, ``a0`` to ``a3``
-and ``t80`` to ``t82`` on their metal4 tracks.
+The devices stand in two tiers under the array, tops aligned in each. The upper tier holds, from
+left to right, the series switches M8se and M4se, Cc2 and Cc1, the four shunt switches side by side
+under the cm strap, the three trim switches and Cc8 and Cc4, so that each MIM capacitor and the
+trim switches stand beside their shunt switch. The lower tier holds the gate resistors and the
+inverter drivers. Between the array and the upper tier runs channel a, whose metal4 tracks carry
+the ladder nets (p1 to p3 and x1 to x8 at 2.5 um, the others at 1.0 um), and between the tiers runs
+channel b with the gate, driver and supply nets. Nets whose spans do not overlap share a track
+(left-edge packing), and every pin rises or falls on a metal3 stub to its net's track. The script
+stops if two nets' metal3 stand closer than the rule, if a device reaches past its tier, if a
+channel has no room for its tracks, or if a generator returns another size than asked. The ports
+are ``in`` and ``term`` on their metal3 buses, ``cm`` on the metal4 strap, ``vss`` on the lane at
+the left edge, and ``vdd``, ``a0`` to ``a3`` and ``t80`` to ``t82`` on their channel b tracks.
 
-The series switches are drawn as 16 fingers of 20 um and the shunt switches as fingers of 10 um
-(12, 6, 6 and 3). The first drawing used 5 um fingers (64 in each series switch), and Magic
-extracts every finger as its own transistor. On the steps bench at tt the 20 dies then took 46.6
-CPU minutes, against 26.8 with 20 um fingers in every switch, before the shunts moved to 10 um
-fingers under the cm strap (``signoff sim``, 2026-12-24). The schematic has the
-same finger counts, so its junction areas match the drawing.
+The series switches are 16 fingers of 20 um and the shunt switches fingers of 10 um (12, 6, 6 and
+3), as in the schematic. Each source and drain strip carries a column of via1 over the half of
+the finger on the side of its metal2 bar, where the first drawing had three via1 a strip. The
+cm currents of the four shunt arms rise from each switch's source bar through a metal3 sheet as
+wide as the switch into the metal4 cm strap (8 um high), which runs right to the cm bus of the
+array.
 
 Extraction for simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -524,71 +529,295 @@ Extraction for simulation
 ``make extract`` runs layout/extract.tcl, a flat capacitance-only extraction of the GDS in Magic
 with the settings of signoff's own, and layout/sim_netlist.tcl then writes
 build/layout/att_core.sim.spice. That script restores the port list, which the GDS does not keep,
-in the schematic's order, leaves out the 116 dummy units whose every terminal is on vss, and sums
-the capacitors between each pair of nets. None of this changes a result. signoff/att_core.toml
-names this netlist as the cell's extraction, so signoff checks that it matches the schematic and
-holds at least half of Magic's capacitance (it holds all of it, 2944 fF of wiring), and
-signoff/maat_ladder.toml and signoff/crossings.toml simulate it in every bench.
+in the schematic's order, leaves out the 146 dummy units whose every terminal is on vss, and sums
+the capacitors between each pair of nets. None of this changes a result. signoff/maat_ladder.toml
+and signoff/crossings.toml name this netlist as the cell's extraction, so signoff checks that it
+matches the schematic and holds at least half of Magic's capacitance (it holds all of it, 3172 fF
+of wiring).
+
+signoff/att_core.toml signs the cell on Magic's RC extraction instead (``parasitics = "rc"`` on
+the cell), which signoff writes itself. ``make wiring`` makes the same extraction with
+``signoff extract`` and reports each arm's wiring resistance (layout/wiring.tcl).
 
 The extracted attenuator is slower to simulate than its schematic. On one steps die at tt, run
-alone outside signoff (2026-12-24), an operating point took 0.51 s with the schematic, 0.89 s with
-signoff's extraction, 0.78 s with the dummies left out, and 0.63 s with the coupling capacitors
-also removed, which the netlist keeps. The dummies are left out for that reason, and the benches
-were cut to the searches they need (Convergence).
+alone outside signoff (2026-12-24, first drawing), an operating point took 0.51 s with the
+schematic, 0.89 s with signoff's extraction, 0.78 s with the dummies left out, and 0.63 s with
+the coupling capacitors also removed, which the netlist keeps. The dummies are left out for that
+reason, and the benches were cut to the searches they need (Convergence). On the RC extraction
+the cell's own steps bench took about four times as long as on the capacitance-only one (40 s
+against 9 s at tt, ``signoff sim`` on an intermediate drawing).
 
-cm wiring
-~~~~~~~~~
+Wiring resistance
+~~~~~~~~~~~~~~~~~
 
-The cm currents of the four shunt arms join in a metal4 strap 10 um high over the shunt switches,
-30 um long, and ``cm`` is labelled at its middle, where the cm driver is to connect. The same strap,
-at full height, runs left to the 4 um metal3 cm bus of the array, which carries Rt's return.
-Each shunt switch has its sources on its upper metal2 bar and rises through a metal3 sheet as wide
-as the switch into the strap, with a via2 array on the bar and a via3 array under the strap. The
-arm nodes (x1 to x8) leave on the lower bar to a stub beside the switch.
+layout/wiring.tcl reduces each net of the RC extraction to its terminal groups (the units of one
+group joined in themselves, every other terminal open) and gives, for each arm, the worst
+resistance between the groups at its two ends. A unit group's figure therefore holds each unit's
+own head wiring divided by the group's unit count. In Magic's extraction every unit end carries
+10.58 Ohm from its poly contacts (xpc, 152 Ohm a cut) to its metal1 pad, which the kit's model
+already holds in its end resistance (rcon, 254.8 Ohm). Every unit carries it alike, so it moves all
+poly by the same 1.06% and no ratio. The fixed wiring is the figure less 10.58 Ohm divided by the
+unit count of each unit group at its ends. Two units on one joined pad measure 21.16 Ohm apart,
+which gives the 10.58 Ohm.
 
-Extraction is capacitance only, so the resistance was worked by hand from the drawn geometry and
-the kit's typical values (metal3 and metal4 0.047 Ohm per square, via1 4.5 Ohm, via2 and via3 3.41
-Ohm each):
+The hand estimate adds the drawn segments at the kit's typical values: metal1 and metal2
+0.125 Ohm a square, metal3 and metal4 0.047, via1 4.5 Ohm, via2 and via3 3.41 Ohm a cut, and the
+licon cuts on the switches' diffusion at 185 Ohm each, which Magic extracts and the transistor
+model does not hold. It takes the shortest path from the nearest unit of each group and leaves
+out the parallel path through a bit's mirrored row, so it lies up to 2 Ohm above the extraction
+where that row is near.
 
-.. list-table::
+.. list-table:: Wiring of each arm, final drawing (``make wiring`` on commit d216740), in Ohm
    :header-rows: 1
 
-   * - path
-     - M8sh arm
-     - M1sh arm
-   * - strap, from the arm's sheet to the ``cm`` label
-     - 0.053 Ohm
-     - 0.056 Ohm
-   * - via3 array, sheet to strap
-     - 0.041 Ohm (84 vias)
-     - 0.142 Ohm (24 vias)
-   * - metal3 sheet, bar to strap (9.2 um)
-     - 0.069 Ohm (6.3 um wide)
-     - 0.223 Ohm (1.9 um wide)
-   * - via2 array on the source bar
-     - 0.107 Ohm (32 vias)
-     - 0.43 Ohm (8 vias)
-   * - via1 on the source strips
-     - 0.214 Ohm (21 vias)
-     - 0.75 Ohm (6 vias)
+   * - arm
+     - RC extraction
+     - unit heads
+     - fixed wiring
+     - hand estimate
+     - largest part
+   * - x1
+     - 14.32
+     - 2.12
+     - 12.20
+     - 13.0
+     - metal2 track to the bus (5.3), M1sh's drain licons (3.2)
+   * - x2
+     - 9.77
+     - 0.59
+     - 9.18
+     - 10.1
+     - metal2 track to the bus (4.4), M2sh's drain licons (2.1)
+   * - x4
+     - 11.08
+     - 1.18
+     - 9.90
+     - 10.2
+     - metal2 track to the bus (3.8), M4sh's drain licons (2.1)
+   * - x8
+     - 9.68
+     - 1.51
+     - 8.17
+     - 8.3
+     - metal2 track to the bus (3.0), x8 bus (2.3)
+   * - p0
+     - 7.19
+     - 5.62
+     - 1.57
+     - 1.9
+     - p0 track between the Rs and Rb1a units
+   * - p1
+     - 4.81
+     - 0.71
+     - 4.10
+     - 4.2
+     - metal2 track to the p1 bus
+   * - p2
+     - 8.44
+     - 2.12
+     - 6.32
+     - 6.8
+     - metal2 track to the bus (2.7), channel track to M4se (1.5)
+   * - p3
+     - 6.34
+     - 2.12
+     - 4.22
+     - 6.1
+     - metal2 track to the bus (2.2), channel track to M8se (1.8)
+   * - m1
+     - 14.13
+     - 10.91
+     - 3.22
+     - 3.3
+     - m1 bus between the bit 1 rows (Rb1s1a is one unit in one row)
+   * - m2
+     - 12.06
+     - 10.83
+     - 1.23
+     - 3.0
+     - m2 track
+   * - m4
+     - 15.25
+     - 11.29
+     - 3.96
+     - 3.4
+     - m4 bus between the bit 4 rows (Rb4s1 is one unit)
+   * - m8
+     - 5.29
+     - 4.76
+     - 0.53
+     - 1.5
+     - m8 track
+   * - in
+     - 10.51
+     - 5.29
+     - 5.22
+     - 7.9
+     - ``in`` track to its bus (6.5)
+   * - term
+     - 2.97
+     - 0.25
+     - 2.72
+     - 4.5
+     - ``term`` bus down to the port
+   * - Rt
+     - 27.89
+     - 10.58
+     - 17.31
+     - 16.4
+     - term track and bus to the port (9.1), cm track and bus to the strap (7.2)
+   * - cm, M1sh to the port
+     - 5.33
+     - 0
+     - 5.33
+     - 4.2
+     - M1sh's source licons (3.2)
 
-The part that all arms share is the strap between the sheets and the label, at most 0.056 Ohm,
-within the 0.1 Ohm that the cm budget leaves to wiring. The rest belongs to one arm alone and adds
-to its resistance: 0.43 Ohm to the 8 dB shunt arm (1.1 kOhm with its trims, 0.04 %) and 1.55 Ohm
-to the 1 dB shunt arm (4.4 kOhm, 0.04 %), each a few thousandths of a dB. M4sh and M2sh lie between
-the two. Rt's return runs through its row track, one group of four via2, the cm bus and the
-strap, about 6 Ohm on its 1 kOhm (0.6 %). That moves the termination, which acts on every state
-nearly alike, and, like all wiring resistance here, it is not simulated.
+The fixed wiring of m1, m2, m4, m8, p0, p1, p3 and term meets the 5 Ohm budget, and that of x1 to
+x8, p2, ``in`` and Rt does not. The shunt arms hold the licon cuts of their switches (185 Ohm
+divided by about 29 cuts a strip and by the strips on each side), which scale with the switch and
+not with the units, and every arm holds the metal2 track (0.125 Ohm a square) from its nearest
+unit out to its bus, up to 40 um. The wiring shared by two shunt arms, or by an arm and Rt, on the way to the cm pin
+is 0.064 Ohm at most (M8sh and Rt, star centre of the three pairs), within its 0.1 Ohm.
+
+Every fixed part is entered in synth/att_synth.in, split by arm: an arm node's wiring is divided
+among the arms it joins by the star of its pair resistances, the shunt arm takes its x figure,
+its part of the m node and its switch's path to the cm port, the series switches of the 4 and
+8 dB bits take their shares of the p nodes, Rs takes ``in`` and half of p0, and Rt takes its term
+and cm paths. The values entered were measured on the drawing before the unit counts changed;
+measured again on the final drawing they differ by up to 3.6 Ohm (r2_4, 12.7 to 16.3 Ohm), and
+the synthesis's own model of the drawn design with the final wiring still reads 0.058 dB at code
+4, its best code.
+
+What the redraw moved
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: First and second drawing of att_core
+   :header-rows: 1
+
+   * - figure
+     - first drawing
+     - second drawing
+     - source
+   * - area
+     - 83,524 um2
+     - 39,444 um2
+     - ``signoff run signoff/att_core.toml``
+   * - wiring capacitance
+     - 2944 fF
+     - 3172 fF
+     - the same runs, Magic's extraction
+   * - units in the ladder, trims and ports
+     - 430
+     - 400
+     - synth/att_synth.out
+   * - state-0 bandwidth at tt, schematic
+     - 79.4 MHz
+     - 79.5 MHz
+     - ac bench, ``signoff sim``
+   * - state-0 bandwidth at tt, capacitance-only extraction
+     - 66.4 MHz
+     - 65.4 MHz
+     - ac bench, ``signoff sim signoff/maat_ladder.toml ac --corner tt``
+   * - the same without the wiring capacitors
+     - 79.0 MHz
+     - 79.2 MHz
+     - the bench's deck at state 0 alone, ngspice outside signoff
+   * - state-0 bandwidth lost to wiring capacitance at tt
+     - 12.6 MHz
+     - 13.8 MHz
+     - difference of the two rows above
+   * - state-0 bandwidth at tt, RC extraction
+     - not run
+     - 63.8 MHz
+     - the bench's deck at state 0 alone, ngspice outside signoff
+   * - bandwidth_fast at the ff_hot_highrc crossing (worst state), capacitance-only
+     - 51.1 MHz
+     - 50.6 MHz (state 0)
+     - ``signoff sim signoff/crossings.toml ac --corner ff_hot_highrc``
+
+The second drawing's figures come from ``signoff sim`` and ``signoff run`` on commit d216740; the
+first drawing's from the design review.
+
+.. list-table:: Step error of att_core alone, 10 MHz, 8 dB trim at code 4, second drawing
+   :header-rows: 1
+
+   * - corner
+     - capacitance-only extraction
+     - RC extraction
+     - RC less capacitance-only
+   * - tt
+     - 0.143 dB
+     - 0.138 dB
+     - -0.005 dB
+   * - ss_cold
+     - 0.145 dB
+     - 0.140 dB
+     - -0.004 dB
+   * - ss_hot
+     - 0.149 dB
+     - 0.143 dB
+     - -0.006 dB
+   * - ff_cold
+     - 0.141 dB
+     - 0.137 dB
+     - -0.004 dB
+   * - ff_hot
+     - 0.141 dB
+     - 0.135 dB
+     - -0.006 dB
+
+The RC column is the cell's own row in ``signoff run signoff/att_core.toml`` (SIGNOFF PASS, 171
+CPU seconds and 118 s of wall time on three cores); the capacitance-only column is the same bench
+run by ``signoff sim`` at each corner on the same commit with the previous configuration, which
+named the capacitance-only netlist. The two are separate runs. The first drawing read 0.254 dB
+(tt) and 0.341 dB (ss_hot) on its RC extraction against 0.121 and 0.135 dB capacitance-only. The
+worst state is 3 (1 and 2 dB together) in both extractions. The cell's bench drives ``in`` from an
+ideal source, while the synthesis assumes the preceding stage's 50 Ohm, which accounts for most of
+the 0.08 dB between the synthesis (0.058 dB) and the bench.
+
+The state-0 bandwidth budget (6 MHz lost) is not met. Nearly every ladder node carries the signal
+at about a third of the input at 60 MHz (an AC solution of the whole circuit at state 0), so each
+femtofarad from any ladder net to vss or cm costs alike. On an intermediate drawing, removing every
+capacitor to vss from the RC netlist gave back 9.8 of the 12.4 MHz that all wiring capacitors
+took, and no one net held more than a tenth of it (m2 95 fF to vss, p3 65 fF, x2 52 fF, x8 45 fF).
+The trials in the next list moved it by 0 to 1.3 MHz each, and narrower tracks (0.6 um) or no
+tracks beside the ring rows moved it by less than 0.2 MHz. bandwidth_fast at the ff_hot_highrc
+crossing meets its 50 MHz limit but falls 0.5 MHz below the 51.1 MHz of the first drawing. Both
+stand in signoff/pending.
+
+Design failures on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Metal3 stitched over every metal2 track halved the track resistance but put 4220 fF of wiring on
+  the cell and took the state-0 bandwidth at tt to 63.5 MHz. The tracks are metal2 alone (1.0 um),
+  which gave 64.7 MHz for 0.3 to 2 Ohm more on the arms, and the synthesis takes the wiring in. A
+  metal4 copy of every bus, stitched to it at each row, gave 0.3 Ohm for 290 fF and was dropped.
+- Via1 columns along the whole half finger, with the metal2 bars grown to match, met the gate pin
+  at the finger's middle (metal2 spacing in KLayout and Magic). The bars keep their height and the
+  via1 columns carry their own metal2.
+- The array's tracks stopped at the ring units' pad edges, 0.05 um short of their bodies, so
+  unit_metal found 26 ring units with less metal2 and metal3. The tracks now run 0.1 um past the
+  array on each side.
+- The synthesis with the drawn wiring stopped in a poorer minimum (0.100 dB continuous, 377
+  units). The fit now repeats its last stages from its own result while the worst error is above
+  0.06 dB, which gave 0.057 dB and 400 units with code 4 nominal.
+- Narrower buses (1.5 um) moved the tier a devices against channel a's packing, which then needed
+  2.5 um more height. 1.2 um of room at the left edge, where the dropped b1s_2 bus stood, keeps
+  them where the tracks pack.
+- Unused track slots tied to the neighbouring ladder net in place of vss gave 1.3 MHz in state 0
+  at tt, but state 15 then became the worst at the crossing at 50.55 MHz, against 50.61 MHz, so
+  the slots stay on vss.
 
 Checks run
 ~~~~~~~~~~
 
-In the clean-clone CI run on commit db26b8a, ``signoff run signoff/att_core.toml`` ended SIGNOFF
-PASS: drc with zero errors in KLayout and Magic, lvs matched, the extraction held 2944 fF of
-wiring, the cell measured 83,524 um2, and the planted fault (one Rb2s1 unit joined to x2) failed
-lvs. Its own row on att_core alone, step error between 1 kOhm ports at 10 MHz with the 8 dB trim
-at code 4, read 0.121 dB at tt and 0.135 dB at ss_hot, the worst of the five corners, against
-0.109 and 0.118 dB on the schematic (``signoff sim`` before the drawing).
+On commit d216740, ``signoff run signoff/att_core.toml`` ended SIGNOFF PASS: drc with zero errors
+in KLayout (one thread) and Magic, lvs matched, the extraction held 3172 fF of wiring, the cell
+measured 39,444 um2, its own row on the RC extraction read 0.143 dB at worst (ss_hot), and the
+planted fault (one Rb2s1 unit joined to x2) failed lvs. ``tclsh tests/all.tcl`` passed 214 cases,
+unit_metal on the drawn array among them. doc/att_core_layout.png is written from the GDS by
+``make layout-png``.
 
 Generator traps
 ~~~~~~~~~~~~~~~
@@ -782,6 +1011,16 @@ reaches 0.057 dB at 2 Ohm as well, but at 0 Ohm it moves the quantised design to
 0.062 dB with code 5, so it is kept out of the script unless the drawn wiring lands the fit in
 such a minimum. The synthesis output prints the continuous figure beside the quantised one, and
 a continuous figure above 0.06 dB marks the case.
+
+The wiring measured on the second drawing (Layout of att_core, Wiring resistance) is such a case:
+the fit stopped at 0.100 dB with 377 units. The script now repeats its last two stages (max norm,
+scales 0.03 and 0.003) from their own result while the continuous worst error is above 0.06 dB and
+still falls, at most 40 times. With that wiring it reaches 0.057 dB continuous and 0.058 dB
+quantised (400 units) with code 4 as the best code, so the nominal die needs no trim. The
+unwired fit stays below 0.06 dB and is not repeated, so its result is as in the table above. The
+fit is sensitive to its input: the same script with the wiring measured again on the redrawn cell
+gives another network of 415 units at 0.066 dB, so the unit counts were set once from the wiring
+of the drawing before them.
 
 CPU budget of the work beyond the specification
 -----------------------------------------------

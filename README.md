@@ -119,18 +119,19 @@ D7, pending row convergence_d7); the configurations find each one by source step
 ## Layout
 
 `make layout` runs layout/att_core.tcl in Magic and writes build/layout/att_core.gds, which is not
-committed. The script draws the whole attenuator from the kit's device generators: 430 resistor
+committed. The script draws the whole attenuator from the kit's device generators: 400 resistor
 units of 2 kOhm in 11 rows of 40 with a ring of dummies, each bit's rows in mirror about the
-middle row, and below them one row of the series and shunt switches, gate resistors, inverters,
-trim switches and MIM capacitors, joined to the array through a channel of metal4 tracks. The
-shunt switches return into a metal4 cm strap. signoff/att_core.toml judges the drawn cell: drc
-(KLayout and Magic), lvs, extraction, its own row on att_core alone (step error between 1 kOhm
-ports at 10 MHz) and a planted layout fault (one resistor unit joined to the wrong net, which lvs
-must refuse). `make extract` writes the netlist that the benches simulate,
-build/layout/att_core.sim.spice: Magic's flat capacitance-only extraction of the GDS, with the
-ports in the schematic's order and the shorted dummy units left out. att_core.toml names it as
-the cell's extraction, so signoff checks it against the schematic, and signoff/maat_ladder.toml and
-signoff/crossings.toml simulate it in every bench. doc/att_core_layout.png shows the cell (`make layout-png` renders it
+middle row, and below them two tiers, the series and shunt switches, trim switches and MIM
+capacitors above and the gate resistors and inverters below, joined to the array through channels
+of metal4 tracks. The shunt switches return into a metal4 cm strap. signoff/att_core.toml judges
+the drawn cell: drc (KLayout and Magic), lvs, extraction, its own row on att_core alone (step
+error between 1 kOhm ports at 10 MHz) simulated on Magic's RC extraction, and a planted layout
+fault (one resistor unit joined to the wrong net, which lvs must refuse). `make wiring` reports
+the wiring resistance of every arm from that RC extraction. `make extract` writes the netlist that
+the whole-circuit benches simulate, build/layout/att_core.sim.spice: Magic's flat
+capacitance-only extraction of the GDS, with the ports in the schematic's order and the shorted
+dummy units left out. signoff/maat_ladder.toml and signoff/crossings.toml name it as the cell's
+extraction, so signoff checks it against the schematic, and simulate it in every bench. doc/att_core_layout.png shows the cell (`make layout-png` renders it
 from the GDS with KLayout's python module, `$PYTHON_EXE`).
 
 ![att_core layout](doc/att_core_layout.png)
