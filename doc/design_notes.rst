@@ -481,7 +481,7 @@ Resistor array
 ~~~~~~~~~~~~~~
 
 The array is one generator call of 42 by 13 units (1.89 um by 12.16 um pitch) inside the kit's
-guard ring. Its outer ring of units are dummies, each shorted by a metal1 strap and tied to the
+guard ring. The units of its outer ring are dummies, each shorted by a metal1 strap and tied to the
 guard ring. The 40 by 11 inner units hold the 400 units of the ladder, trims, Rs and Rt, and 146
 units of the array are dummies. Each bit has two rows (bit 2 has three) placed in mirror about the
 middle row, in the order 2, 1, 4, 8, trim, 2, trim, 8, 4, 1, 2 from the bottom, and within a row
@@ -677,8 +677,9 @@ The fixed wiring of m1, m2, m4, m8, p0, p1, p3 and term meets the 5 Ohm budget, 
 x8, p2, ``in`` and Rt does not. The shunt arms hold the licon cuts of their switches (185 Ohm
 divided by about 29 cuts a strip and by the strips on each side), which scale with the switch and
 not with the units, and every arm holds the metal2 track (0.125 Ohm a square) from its nearest
-unit out to its bus, up to 40 um. The wiring shared by two shunt arms, or by an arm and Rt, on the way to the cm pin
-is 0.064 Ohm at most (M8sh and Rt, star centre of the three pairs), within its 0.1 Ohm.
+unit out to its bus, up to 40 um. The wiring shared by two shunt arms, or by an arm and Rt, on the
+way to the cm pin is 0.064 Ohm at most (M8sh and Rt, star centre of the three pairs), within its
+0.1 Ohm.
 
 Every fixed part is entered in synth/att_synth.in, split by arm: an arm node's wiring is divided
 among the arms it joins by the star of its pair resistances, the shunt arm takes its x figure,
@@ -767,10 +768,11 @@ first drawing's from the design review.
      - 0.135 dB
      - -0.006 dB
 
-The RC column is the cell's own row in ``signoff run signoff/att_core.toml`` (SIGNOFF PASS, 171
-CPU seconds and 118 s of wall time on three cores); the capacitance-only column is the same bench
-run by ``signoff sim`` at each corner on the same commit with the previous configuration, which
-named the capacitance-only netlist. The two are separate runs. The first drawing read 0.254 dB
+The RC column is the cell's own row in ``signoff run signoff/att_core.toml -j 2`` on commit f173d30
+(SIGNOFF PASS, 187 CPU seconds and 134 s of wall time, against 48 CPU seconds for the first
+drawing's capacitance-only run); the capacitance-only column is the same bench run by ``signoff
+sim`` at each corner on commit d216740 with the previous configuration, which named the
+capacitance-only netlist. The two are separate runs. The first drawing read 0.254 dB
 (tt) and 0.341 dB (ss_hot) on its RC extraction against 0.121 and 0.135 dB capacitance-only. The
 worst state is 3 (1 and 2 dB together) in both extractions. The cell's bench drives ``in`` from an
 ideal source, while the synthesis assumes the preceding stage's 50 Ohm, which accounts for most of
@@ -812,10 +814,10 @@ Design failures on the way
 Checks run
 ~~~~~~~~~~
 
-On commit d216740, ``signoff run signoff/att_core.toml`` ended SIGNOFF PASS: drc with zero errors
+On commit f173d30, ``signoff run signoff/att_core.toml`` ended SIGNOFF PASS: drc with zero errors
 in KLayout (one thread) and Magic, lvs matched, the extraction held 3172 fF of wiring, the cell
 measured 39,444 um2, its own row on the RC extraction read 0.143 dB at worst (ss_hot), and the
-planted fault (one Rb2s1 unit joined to x2) failed lvs. ``tclsh tests/all.tcl`` passed 214 cases,
+planted fault (one Rb2s1 unit joined to x2) failed lvs. ``tclsh tests/all.tcl`` passed 216 cases,
 unit_metal on the drawn array among them. doc/att_core_layout.png is written from the GDS by
 ``make layout-png``.
 
