@@ -778,6 +778,11 @@ worst state is 3 (1 and 2 dB together) in both extractions. The cell's bench dri
 ideal source, while the synthesis assumes the preceding stage's 50 Ohm, which accounts for most of
 the 0.08 dB between the synthesis (0.058 dB) and the bench.
 
+In the whole circuit (``signoff sim signoff/maat_ladder.toml steps --corner tt`` on commit
+d216740, capacitance-only extraction, the other blocks as schematics) the trim search keeps code 4
+on the nominal die, whose step error is 0.092 dB. The 20 dies read 0.071 to 0.118 dB at 10 MHz and
+up to 0.109 dB at 100 kHz, with a phase spread of 1.08 degrees.
+
 The state-0 bandwidth budget (6 MHz lost) is not met. Nearly every ladder node carries the signal
 at about a third of the input at 60 MHz (an AC solution of the whole circuit at state 0), so each
 femtofarad from any ladder net to vss or cm costs alike. On an intermediate drawing, removing every
