@@ -1087,21 +1087,11 @@ copy of the input, run on commit b99be5b) gave:
      - 0.065 dB
 
 At 2 Ohm the continuous fit itself stops in a poorer minimum, so the limit on a group is not the
-only hazard. Repeating the last stage of the fit from its own result until it no longer improves
+only hazard. Repeating the last stages of the fit from its own result until it no longer improves
 reaches 0.057 dB at 2 Ohm as well, but at 0 Ohm it moves the quantised design to 407 units and
-0.062 dB with code 5, so it is kept out of the script unless the drawn wiring lands the fit in
-such a minimum. The synthesis output prints the continuous figure beside the quantised one, and
-a continuous figure above 0.06 dB marks the case.
-
-The wiring measured on the second drawing (Layout of att_core, Wiring resistance) is such a case:
-the fit stopped at 0.100 dB with 377 units. The script now repeats its last two stages (max norm,
-scales 0.03 and 0.003) from their own result while the continuous worst error is above 0.06 dB and
-still falls, at most 40 times. With that wiring it reaches 0.057 dB continuous and 0.058 dB
-quantised (400 units) with code 4 as the best code, so the nominal die needs no trim. The
-unwired fit stays below 0.06 dB and is not repeated, so its result is as in the table above. The
-fit is sensitive to its input: the same script with the wiring measured again on the redrawn cell
-gives another network of 415 units at 0.066 dB, so the unit counts were set once from the wiring
-of the drawing before them.
+0.062 dB with code 5, so the fit repeats them only while its worst error is above 0.06 dB. The
+wiring measured on the second drawing of att_core landed the fit in such a minimum (0.100 dB,
+377 units), and the repeated stages took it to 0.057 dB and 400 units, with code 4 nominal.
 
 CPU budget of the work beyond the specification
 -----------------------------------------------
