@@ -226,9 +226,10 @@ proc local_net {net} { expr {[regexp {^t[0-2]_[0-9]+$} $net] && $net ne "t0_20"}
 # metal1 straps down to the last slot, so each unit body sees the same metal. A slot that no
 # net takes is tied to vss at the ring. Metal3 over the tracks would halve their resistance,
 # but it cost 1.3 MHz of state-0 bandwidth, and the synthesis takes the wiring in.
+# Narrow tracks at a close pitch keep the straps short; each strap meets its track with one via1.
 set slots 4
-set track_width 1.0
-set track_pitch 1.45
+set track_width 0.6
+set track_pitch 0.75
 set pad_half 0.655
 set upper_pad {9.765 11.87}
 set lower_pad {0.29 2.395}
@@ -247,7 +248,7 @@ set array_right [expr {[column_x [expr {$columns + 1}]] + $pad_half}]
 # buses beside the array, nearest first; the series path's nets are wide and nearest
 set left_buses {p1 p2 p3 in p0 b4a_0 b4b_0 b8a_0 b8b_0 b1s_0 b1s_1 b4s_0 b4s_1 b8s_0 b8s_1 b2s_0 t0_20}
 set right_buses {x8 cm m8 x4 m4 x2 x1 term m2 m1 n80 n81 n82}
-set bus_widths {p1 3.0 p2 3.0 p3 3.0 x1 1.5 x2 1.5 x4 1.5 x8 1.5 cm 4.0 in 2.0 p0 2.0 term 2.0 m1 2.0 m2 2.0 m4 2.0 m8 2.0}
+set bus_widths {p1 1.5 p2 1.5 p3 1.5 x1 1.5 x2 1.5 x4 1.5 x8 1.5 cm 4.0 in 1.0 p0 1.0 term 2.0 m1 2.0 m2 2.0 m4 2.0 m8 2.0}
 set bus_gap 0.4
 set bus_clearance 2.0
 
@@ -259,8 +260,8 @@ foreach net $left_buses {
     dict set bus_x $net [expr {$edge - [bus_width $net] / 2.0}]
     set edge [expr {$edge - [bus_width $net] - $bus_gap}]
 }
-# the extra 1.2 um keeps the upper tier where channel a's tracks pack into its height
-set cell_left [expr {$edge - 3.8}]
+# the extra 7.7 um keeps the upper tier where channel a's tracks pack into its height
+set cell_left [expr {$edge - 10.3}]
 set edge [expr {$array_right + 0.615 + $bus_clearance}]
 foreach net $right_buses {
     dict set bus_x $net [expr {$edge + [bus_width $net] / 2.0}]
@@ -301,14 +302,14 @@ for {set j 0} {$j < $rows + 2} {incr j} {
                 set bx [dict get $bus_x $net]
                 set half [expr {[bus_width $net] / 2.0}]
                 if {[bus_side $net] eq "left"} { set x1 [expr {$bx - $half}] } else { set x2 [expr {$bx + $half}] }
-                via_area via2 [expr {$bx - $half + 0.1}] [expr {$y - 0.5}] [expr {$bx + $half - 0.1}] [expr {$y + 0.5}]
+                via_area via2 [expr {$bx - $half + 0.1}] [expr {$y - $track_width / 2.0 + 0.06}] [expr {$bx + $half - 0.1}] [expr {$y + $track_width / 2.0 - 0.06}]
                 dict lappend bus_rows $net $y
             }
             rect metal2 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
             if {$net eq ""} {
                 foreach i [list 0 [expr {$columns + 1}]] {
                     set sx [expr {[column_x $i] + ($side eq "up" ? 0.2 - $pad_half : $pad_half - 0.2)}]
-                    foreach dy {-0.3 0.3} { via via1 $sx [expr {$y + $dy}] }
+                    via via1 $sx $y
                 }
             }
         }
@@ -330,11 +331,11 @@ for {set j 0} {$j < $rows + 2} {incr j} {
 
         if {[dict exists $taken up:$up]} {
             set y [expr {$base + [slot_y up [dict get $taken up:$up]]}]
-            foreach dy {-0.3 0.3} { via via1 [expr {$x - $pad_half + 0.2}] [expr {$y + $dy}] }
+            via via1 [expr {$x - $pad_half + 0.2}] $y
         }
         if {[dict exists $taken low:$low]} {
             set y [expr {$base + [slot_y low [dict get $taken low:$low]]}]
-            foreach dy {-0.3 0.3} { via via1 [expr {$x + $pad_half - 0.2}] [expr {$y + $dy}] }
+            via via1 [expr {$x + $pad_half - 0.2}] $y
         }
     }
 
@@ -725,7 +726,7 @@ dict for {name box} $placed {
 # vss of the array from its bottom dummy row, down the lane
 set vss_y [expr {[row_y 0] + [slot_y low 0]}]
 rect metal2 [expr {$lane_x - 0.75}] [expr {$vss_y - $track_width / 2.0}] $array_left [expr {$vss_y + $track_width / 2.0}]
-via_area via2 [expr {$lane_x - 0.65}] [expr {$vss_y - 0.5}] [expr {$lane_x + 0.65}] [expr {$vss_y + 0.5}]
+via_area via2 [expr {$lane_x - 0.65}] [expr {$vss_y - $track_width / 2.0 + 0.06}] [expr {$lane_x + 0.65}] [expr {$vss_y + $track_width / 2.0 - 0.06}]
 set tier lane
 pin vss $lane_x $vss_y b 1.5
 pin vss_a $lane_x $vss_y b 1.5
