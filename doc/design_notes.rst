@@ -473,7 +473,8 @@ it. signoff/maat_ladder.toml and signoff/crossings.toml simulate every bench wit
 capacitance-only extraction in place of the schematic.
 
 The cell is 39,444 um2 (the GDS bounding box, as signoff measures it), of which the resistor array
-with its guard ring takes 12,827 um2. This is the second drawing. The first one (83,524 um2)
+with its guard ring takes 12,827 um2. This is the third drawing, which differs from the second
+only in its track and bus widths (Third drawing). The first one (83,524 um2)
 signed off on its capacitance-only extraction, and its RC extraction then showed 25 to 36 Ohm of
 wiring in several arms (design review, finding F1).
 
@@ -490,14 +491,14 @@ near the centre of the array. Rs sits in the bit 1 rows and Rt in the middle bit
 chains are laid as serpentines in the two trim rows, their inner nodes joined pad to pad.
 
 The resistor network of every row is a tree, so each net of a row can be put on the upper or on the
-lower pads alone. Every row has four metal2 track slots (1.0 um wide, 1.45 um pitch) over the
+lower pads alone. Every row has four metal2 track slots (0.6 um wide, 0.75 um pitch) over the
 upper half of its units and four over the lower half, and every unit has the same two metal1
-straps (0.4 um) from its pads down to the last slot, each with two via1 where its net's track
+straps (0.4 um) from its pads down to the last slot, each with one via1 where its net's track
 runs. A slot that no net of the row takes is tied to vss at the ring, so the metal over every unit
 body is the same. ``tests/unit_metal.test`` checks this on the drawn cell, within the array's box
 that the script prints: the 13 gate resistors below the array set no ratio and are left out. The
 tracks end on metal3 buses beside the array through via2 arrays: the series path (p1 to p3 at
-3 um, ``in`` and p0 at 2 um) and the inner nodes on the left, the arm nodes, ``term`` and ``cm``
+1.5 um, ``in`` and p0 at 1 um) and the inner nodes on the left, the arm nodes, ``term`` and ``cm``
 (4 um) on the right, with x1 to x8 at 1.5 um.
 
 Devices and wiring
@@ -567,7 +568,7 @@ model does not hold. It takes the shortest path from the nearest unit of each gr
 out the parallel path through a bit's mirrored row, so it lies up to 2 Ohm above the extraction
 where that row is near.
 
-.. list-table:: Wiring of each arm, final drawing (``make wiring`` on commit d216740), in Ohm
+.. list-table:: Wiring of each arm, second drawing (``make wiring`` on commit d216740), in Ohm
    :header-rows: 1
 
    * - arm
@@ -673,8 +674,9 @@ where that row is near.
      - 4.2
      - M1sh's source licons (3.2)
 
-The fixed wiring of m1, m2, m4, m8, p0, p1, p3 and term meets the 5 Ohm budget, and that of x1 to
-x8, p2, ``in`` and Rt does not. The shunt arms hold the licon cuts of their switches (185 Ohm
+In the second drawing the fixed wiring of m1, m2, m4, m8, p0, p1, p3 and term meets the 5 Ohm
+budget, and that of x1 to x8, p2, ``in`` and Rt does not. The third drawing's figures are given
+under Third drawing. The shunt arms hold the licon cuts of their switches (185 Ohm
 divided by about 29 cuts a strip and by the strips on each side), which scale with the switch and
 not with the units, and every arm holds the metal2 track (0.125 Ohm a square) from its nearest
 unit out to its bus, up to 40 um. The wiring shared by two shunt arms, or by an arm and Rt, on the
@@ -790,8 +792,293 @@ capacitor to vss from the RC netlist gave back 9.8 of the 12.4 MHz that all wiri
 took, and no one net held more than a tenth of it (m2 95 fF to vss, p3 65 fF, x2 52 fF, x8 45 fF).
 The trials in the next list moved it by 0 to 1.3 MHz each, and narrower tracks (0.6 um) or no
 tracks beside the ring rows moved it by less than 0.2 MHz. bandwidth_fast at the ff_hot_highrc
-crossing meets its 50 MHz limit but falls 0.5 MHz below the 51.1 MHz of the first drawing. Both
-stand in signoff/pending.
+crossing meets its 50 MHz limit but falls 0.5 MHz below the 51.1 MHz of the first drawing. The
+third drawing below brings every state of the crossing back above 51.1 MHz, and the state-0 budget
+stays in signoff/pending.
+
+Third drawing
+~~~~~~~~~~~~~
+
+The third drawing keeps the second one's array, rows, devices and channels, and narrows the row
+tracks from 1.0 um at 1.45 um pitch to 0.6 um at 0.75 um pitch, with one via1 where a strap meets
+its track in place of two. The metal1 straps, which run from each pad down to the last slot, are
+2.5 um shorter on each side. The p1 to p3 buses are 1.5 um wide (3 um before) and the ``in`` and p0
+buses 1 um (2 um), and the room at the left edge grows by the same 6.5 um, so the tiers and
+channel a stay where they were and the area is unchanged. ``tests/unit_metal.test`` still finds the
+same metal over every unit body.
+
+Where the capacitance to vss sits was measured on C-only extractions of variants of the second
+drawing's script, made with layout/extract.tcl and layout/sim_netlist.tcl outside the build. The
+ladder nets below are all nets that hold units of the array, with the gate nets left out (968 fF to
+vss on 810 unit heads in the second drawing). The trim chains' inner nodes, two heads joined pad
+to pad with no track, show the share of a head.
+
+.. list-table:: Capacitance to vss of the ladder nets, second drawing, C-only extraction variants
+   :header-rows: 1
+
+   * - part
+     - share
+     - variant that shows it
+   * - poly head, its contacts, the metal1 pad and the pad-to-pad joins
+     - 0.30 fF a head, 270 fF in all
+     - tracks and straps left out (two-head nodes 0.6 fF)
+   * - metal1 strap to the substrate
+     - 0.1 fF a head
+     - unused slots left empty (two-head nodes 0.8 fF)
+   * - vss dummy tracks over the straps and pads
+     - 0.15 to 0.65 fF a head, by the unused slots of the row; 168 fF in all
+     - the drawing itself (two-head nodes 1.1 to 2.1 fF) against unused slots left empty (800 fF)
+   * - track across the array with its bus
+     - 6 to 11 fF a net
+     - one-head nets (6.6 to 11.7 fF)
+   * - width of the buses
+     - 48 fF
+     - every bus but cm at 0.8 um, channel a tracks at 1 um (917 fF)
+
+The poly head is part of the unit and stays. The dummy tracks must stay on vss, and the rest is
+spread over every net with a track, so no one change moves much. In the trials below, the state-0
+bandwidth at tt is the ac bench's deck at state 0 alone and the crossing figures are states 0, 1
+and 15 of the crossing bench's deck at ff_hot_highrc, both run in ngspice outside signoff with
+the variant's netlist in place of the cell. The crossing deck needs ngspice's ``hsa``
+compatibility mode, as signoff runs it; without it state 0 reads 49.55 MHz in place of 50.61 MHz.
+With it the crossing deck gives signoff's figures exactly, and the tt deck, run without it, reads
+65.36 MHz against signoff's 65.40 MHz. The bus trials ran with channel a tracks at 1 um, which
+the packing then needs and which alone moved 0.09 MHz.
+
+.. list-table:: Trials on the wiring capacitance, C-only extraction, fast range
+   :header-rows: 1
+
+   * - variant of the second drawing
+     - ladder nets to vss
+     - state 0 at tt
+     - states 0, 1, 15 at ff_hot_highrc
+   * - second drawing
+     - 968 fF
+     - 65.36 MHz
+     - 50.61, 50.69, 50.66 MHz
+   * - unused slots left empty (breaks the rule of equal metal, shown for the split)
+     - 800 fF
+     - 67.04 MHz
+     - 51.83, 51.74, 50.90 MHz
+   * - tracks at 1.2 um pitch
+     - 963 fF
+     - 65.41 MHz
+     - not run
+   * - tracks 0.8 um at 1.0 um pitch
+     - 927 fF
+     - 65.77 MHz
+     - 50.88, 50.89, 50.74 MHz
+   * - tracks 0.6 um at 0.75 um pitch
+     - 883 fF
+     - 66.27 MHz
+     - 51.23, 51.22, 51.02 MHz
+   * - tracks 0.5 um at 0.7 um pitch
+     - 874 fF
+     - 66.35 MHz
+     - not run
+   * - channel a tracks at 1 um
+     - 965 fF
+     - 65.45 MHz
+     - not run
+   * - series-path buses (p1 to p3, ``in``, p0) at 0.8 um
+     - 940 fF
+     - 65.79 MHz
+     - 50.91, 50.99, 51.07 MHz
+   * - x1 to x8 buses at 0.8 um
+     - 958 fF
+     - 65.53 MHz
+     - 50.72, 50.82, 50.77 MHz
+   * - m1 to m8 and ``term`` buses at 0.8 um
+     - 950 fF
+     - 65.60 MHz
+     - 50.77, 50.86, 50.85 MHz
+   * - tracks 0.6 um at 0.75 um, p1 to p3 at 2 um
+     - 874 fF
+     - 66.36 MHz
+     - 51.30, 51.28, 51.10 MHz
+   * - tracks 0.7 um at 0.85 um, p1 to p3 at 1.5 um, ``in`` and p0 at 1 um
+     - 888 fF
+     - 66.20 MHz
+     - 51.18, 51.17, 51.02 MHz
+   * - tracks 0.6 um at 0.75 um, p1 to p3 at 1.5 um, ``in`` and p0 at 1 um (third drawing)
+     - 865 fF
+     - 66.45 MHz
+     - 51.36, 51.34, 51.19 MHz
+   * - the same with tracks 0.5 um at 0.65 um
+     - 855 fF
+     - 66.56 MHz
+     - 51.44, 51.43, 51.31 MHz
+
+Narrower tracks cost resistance, and the 0.5 um tracks were not kept for that reason. The bus
+widths of the x, m and ``term`` nets were not changed, because any change on the right side moves
+the risers against channel a's packing, and those buses gave the least.
+
+The third drawing's figures come from ``signoff sim`` and ``signoff run`` on commit 1f0e4ed, the
+second drawing's from the same benches on commit 4256a37 (crossing) and d216740 (tt and wiring).
+
+.. list-table:: Second and third drawing of att_core
+   :header-rows: 1
+
+   * - figure
+     - second drawing
+     - third drawing
+     - source
+   * - wiring capacitance
+     - 3172 fF
+     - 3002 fF
+     - ``signoff run signoff/att_core.toml``, Magic's extraction
+   * - state-0 bandwidth at tt, capacitance-only extraction
+     - 65.4 MHz
+     - 66.5 MHz
+     - ``signoff sim signoff/maat_ladder.toml ac --corner tt``
+   * - the same without the wiring capacitors
+     - 79.2 MHz
+     - 79.2 MHz
+     - the bench's deck at state 0 alone, ngspice outside signoff
+   * - state-0 bandwidth lost to wiring capacitance at tt
+     - 13.8 MHz
+     - 12.7 MHz
+     - difference of the two rows above
+   * - bandwidth_fast at ff_hot_highrc, worst state
+     - 50.61 MHz (state 0)
+     - 51.19 MHz (state 15)
+     - ``signoff sim signoff/crossings.toml ac --corner ff_hot_highrc``
+   * - step error of att_core alone at tt, capacitance-only extraction
+     - 0.143 dB
+     - 0.142 dB
+     - the cell's bench by ``signoff sim`` with the capacitance-only netlist (second drawing on
+       commit d216740)
+   * - step error of att_core alone, RC extraction (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+     - 0.138, 0.140, 0.143, 0.137, 0.135 dB
+     - 0.131, 0.134, 0.136, 0.130, 0.128 dB
+     - the cell's own row in ``signoff run signoff/att_core.toml``
+
+.. list-table:: bandwidth_fast by state at ff_hot_highrc, capacitance-only extraction
+   :header-rows: 1
+
+   * - state
+     - second drawing
+     - third drawing
+   * - 0
+     - 50.61 MHz
+     - 51.37 MHz
+   * - 1
+     - 50.69 MHz
+     - 51.35 MHz
+   * - 2
+     - 52.24 MHz
+     - 52.99 MHz
+   * - 3
+     - 52.35 MHz
+     - 53.01 MHz
+   * - 4
+     - 52.02 MHz
+     - 52.82 MHz
+   * - 5
+     - 51.36 MHz
+     - 52.08 MHz
+   * - 6
+     - 53.07 MHz
+     - 53.85 MHz
+   * - 7
+     - 52.48 MHz
+     - 53.17 MHz
+   * - 8
+     - 53.97 MHz
+     - 54.63 MHz
+   * - 9
+     - 52.89 MHz
+     - 53.46 MHz
+   * - 10
+     - 52.92 MHz
+     - 53.57 MHz
+   * - 11
+     - 52.06 MHz
+     - 52.60 MHz
+   * - 12
+     - 53.53 MHz
+     - 54.21 MHz
+   * - 13
+     - 51.87 MHz
+     - 52.46 MHz
+   * - 14
+     - 52.10 MHz
+     - 52.74 MHz
+   * - 15
+     - 50.66 MHz
+     - 51.19 MHz
+
+Every state now reaches the first drawing's 51.1 MHz at the crossing, state 15 by 0.09 MHz. The
+low-power range reads 19.49 MHz there (19.40 before). The state-0 budget of 6 MHz lost at tt is
+still not met.
+
+The narrower metal raises the wiring resistance. From ``make wiring`` on commit 1f0e4ed, less the
+unit heads as in Wiring resistance, the fixed wiring is:
+
+.. list-table:: Fixed wiring of each arm, RC extraction, in Ohm
+   :header-rows: 1
+
+   * - arm
+     - second drawing
+     - third drawing
+   * - x1
+     - 12.20
+     - 15.02
+   * - x2
+     - 9.18
+     - 10.73
+   * - x4
+     - 9.90
+     - 11.77
+   * - x8
+     - 8.17
+     - 10.08
+   * - p0
+     - 1.57
+     - 2.97
+   * - p1
+     - 4.10
+     - 6.92
+   * - p2
+     - 6.32
+     - 9.46
+   * - p3
+     - 4.22
+     - 6.73
+   * - m1
+     - 3.22
+     - 5.96
+   * - m2
+     - 1.23
+     - 1.55
+   * - m4
+     - 3.96
+     - 7.01
+   * - m8
+     - 0.53
+     - 0.94
+   * - ``in``
+     - 5.22
+     - 8.74
+   * - ``term``
+     - 2.72
+     - 4.09
+   * - Rt
+     - 17.31
+     - 27.00
+   * - cm, M1sh to the port
+     - 5.33
+     - 5.33
+
+The single via1 a strap (4.5 Ohm) sits in every unit alike and scales with the units, but this
+method counts it into the fixed figure of small groups (up to 2.25 Ohm more on a one-unit group).
+Only p0, m2, m8 and ``term`` now meet the 5 Ohm budget. The synthesis input was not changed.
+Entered there (one run of ``tclsh synth/att_synth.tcl`` on a copy of its input, split by arm as before),
+this wiring would give another network of 387 units, so the unit counts stay as set from the
+earlier drawing. The synthesis's own model of the drawn counts with the third drawing's wiring reads
+0.067 dB at code 4 (0.058 dB with the entered wiring), and code 4 is still its best code. The
+cell's bench on the RC extraction reads 0.006 to 0.007 dB less at every corner than on the
+second drawing, so the added wiring moved no step error the wrong way.
 
 Design failures on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -819,11 +1106,13 @@ Design failures on the way
 Checks run
 ~~~~~~~~~~
 
-On commit f173d30, ``signoff run signoff/att_core.toml`` ended SIGNOFF PASS: drc with zero errors
-in KLayout (one thread) and Magic, lvs matched, the extraction held 3172 fF of wiring, the cell
-measured 39,444 um2, its own row on the RC extraction read 0.143 dB at worst (ss_hot), and the
-planted fault (one Rb2s1 unit joined to x2) failed lvs. ``tclsh tests/all.tcl`` passed 216 cases,
-unit_metal on the drawn array among them. doc/att_core_layout.png is written from the GDS by
+On commit 1f0e4ed (third drawing), ``signoff run signoff/att_core.toml -j 3`` ended SIGNOFF PASS:
+drc with zero errors in KLayout (one thread) and Magic, lvs matched, the extraction held 3002 fF of
+wiring, the cell measured 39,444 um2, its own row on the RC extraction read 0.136 dB at worst
+(ss_hot), and the planted fault (one Rb2s1 unit joined to x2) failed lvs. The run took 231 s of wall
+time and 335 CPU seconds on a shared machine. ``tclsh tests/all.tcl`` passed 267 cases, unit_metal
+on the drawn array and the wiring tests among them. The second drawing had passed the same run on
+commit f173d30 (3172 fF, 0.143 dB at ss_hot). doc/att_core_layout.png is written from the GDS by
 ``make layout-png``.
 
 Generator traps
