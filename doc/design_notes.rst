@@ -1012,6 +1012,11 @@ Every state now reaches the first drawing's 51.1 MHz at the crossing, state 15 b
 low-power range reads 19.49 MHz there (19.40 before). The state-0 budget of 6 MHz lost at tt is
 still not met.
 
+In the whole circuit (``signoff sim signoff/maat_ladder.toml steps --corner tt`` on commit 1f0e4ed,
+capacitance-only extraction) the trim search keeps code 4 on the nominal die, whose step error is
+0.091 dB (0.092 dB on the second drawing). The 20 dies read 0.070 to 0.117 dB at 10 MHz and up to
+0.109 dB at 100 kHz, with a phase spread of 1.02 degrees (1.08).
+
 The narrower metal raises the wiring resistance. From ``make wiring`` on commit 1f0e4ed, less the
 unit heads as in Wiring resistance, the fixed wiring is:
 
