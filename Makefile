@@ -36,7 +36,9 @@ build/layout/att_core.sim.spice: build/layout/att_core.gds layout/extract.tcl la
 # outside CI: wiring resistance of every arm of att_core from its RC extraction, which is made
 # by signoff from a copy of the cell's own configuration with parasitics = "rc" on the cell
 wiring: build/extracted/att_core.spice
-	tclsh layout/wiring.tcl build/extracted/att_core.spice
+	tclsh layout/wiring.tcl build/extracted/att_core.spice > build/wiring.txt || { cat build/wiring.txt; exit 1; }
+	cat build/wiring.txt
+	tclsh layout/wire_entries.tcl build/wiring.txt
 
 # the cell's own configuration may already sign on the RC extraction, and then is copied as it is
 build/att_core_rc.toml: signoff/att_core.toml

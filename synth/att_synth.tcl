@@ -465,6 +465,22 @@ proc att::parse_order {text} {
     return $order
 }
 
+# a network written as the report writes it, such as 2s 13p 17p, as {value n groups units}
+proc att::parse_network {what words} {
+    if {[llength $words] == 0} { error "$what names no units" }
+    set n 0
+    set groups {}
+    foreach word $words {
+        if {![regexp {^([0-9]+)([sp])$} $word -> count kind] || $count == 0 || ($kind eq "p" && $count < 2)} {
+            error "$what: \"$word\" is not Ns or Np with N units (N of 2 or more in parallel)"
+        }
+        if {$kind eq "s"} { incr n $count } else { lappend groups $count }
+    }
+    set value [expr {double($n)}]
+    foreach p $groups { set value [expr {$value + 1.0 / $p}] }
+    list $value $n $groups [expr {$n + [tcl::mathop::+ 0 {*}$groups]}]
+}
+
 proc att::set_input {inputs key values} {
     variable switchNames
     variable wireNames
@@ -496,6 +512,11 @@ proc att::set_input {inputs key values} {
             } else {
                 dict set inputs wire $name [parse_number "wire $name" $value]
             }
+        }
+        drawn {
+            set name [lindex $values 0]
+            if {$name ni [resistor_names]} { error "unknown resistor \"$name\", expected one of [resistor_names]" }
+            dict set inputs drawn $name [parse_network "drawn $name" [lrange $values 1 end]]
         }
         default {
             error "unknown input \"$key\""
@@ -577,6 +598,71 @@ proc att::scaled_switch {design names factor} {
     return $design
 }
 
+proc att::scaled_wiring {design factor} {
+    dict for {name value} [dict get $design wire] {
+        dict set design wire $name [expr {$value * $factor}]
+    }
+    return $design
+}
+
+# drift rows of the step error for every switch and for the wiring, code held
+proc att::drift_lines {design code} {
+    variable switchNames
+    set reference [step_errors $design $code]
+    set lines [list [state_header]]
+    foreach name $switchNames {
+        foreach factor {1.7 0.7} {
+            set moved [step_errors [scaled_switch $design [list $name] $factor] $code]
+            lappend lines [error_line "$name x$factor" [lmap m $moved r $reference {expr {$m - $r}}]]
+        }
+    }
+    foreach factor {1.7 0.7} {
+        set moved [step_errors [scaled_switch $design $switchNames $factor] $code]
+        lappend lines [error_line "all x$factor" [lmap m $moved r $reference {expr {$m - $r}}]]
+        lappend lines [error_line "  total" $moved]
+    }
+    foreach factor {1.3 0.7} {
+        set moved [step_errors [scaled_wiring $design $factor] $code]
+        lappend lines [error_line "wiring x$factor" [lmap m $moved r $reference {expr {$m - $r}}]]
+    }
+    return $lines
+}
+
+# the drawn networks in place of the quantised ones, with the wiring entered
+proc att::drawn_design {design inputs unit} {
+    set missing [lmap name [resistor_names] {expr {[dict exists $inputs drawn $name] ? [continue] : $name}}]
+    if {[llength $missing] > 0} { error "drawn networks must name every resistor, missing $missing" }
+    foreach name [resistor_names] {
+        set network [dict get $inputs drawn $name]
+        set design [resistor_set $design $name [expr {$unit * [lindex $network 0]}]]
+        dict set design network $name $network
+    }
+    return $design
+}
+
+proc att::network_lines {design unit} {
+    set lines {}
+    set total 0
+    foreach name [resistor_names] {
+        set network [dict get $design network $name]
+        set count [expr {$name in {r1_1 r1_2 r1_4 r1_8} ? 2 : 1}]
+        incr total [expr {$count * [lindex $network 3]}]
+        lappend lines [format "  %-7s %10.3f Ohm  %s%s" $name [expr {$unit * [lindex $network 0]}] \
+            [network_text $network] [expr {$count == 2 ? ", each of two arms" : ""}]]
+    }
+    incr total 4
+    lappend lines "  Rs, Rt  [format %10.3f $unit] / 2 Ohm  2p (2 units) each"
+    lappend lines "  $total units in the ladder, trim and ports"
+}
+
+proc att::code_lines {design} {
+    set lines [list [state_header]]
+    for {set trial 0} {$trial < 8} {incr trial} {
+        lappend lines [error_line "code $trial" [step_errors $design $trial]]
+    }
+    lappend lines "  best code [best_code $design]"
+}
+
 proc att::report {inputs} {
     variable bits
     variable switchNames
@@ -613,25 +699,11 @@ proc att::report {inputs} {
 
     set design [quantise $design $unit $groupLimit]
     lappend lines "" "quantised to the unit (Ns = N units in series, Np = N units in parallel, groups in series)"
-    set total 0
-    foreach name [resistor_names] {
-        set network [dict get $design network $name]
-        set count [expr {$name in {r1_1 r1_2 r1_4 r1_8} ? 2 : 1}]
-        incr total [expr {$count * [lindex $network 3]}]
-        lappend lines [format "  %-7s %10.3f Ohm  %s%s" $name [expr {$unit * [lindex $network 0]}] \
-            [network_text $network] [expr {$count == 2 ? ", each of two arms" : ""}]]
-    }
-    incr total 4
-    lappend lines "  Rs, Rt  [format %10.3f $unit] / 2 Ohm  2p (2 units) each"
-    lappend lines "  $total units in the ladder, trim and ports"
+    lappend lines {*}[network_lines $design $unit]
 
     set code [best_code $design]
     lappend lines "" "quantised design, step error in dB by trim code"
-    lappend lines [state_header]
-    for {set trial 0} {$trial < 8} {incr trial} {
-        lappend lines [error_line "code $trial" [step_errors $design $trial]]
-    }
-    lappend lines "  best code $code"
+    lappend lines {*}[code_lines $design]
 
     lappend lines "" "single bits between 1 kOhm ports, quantised values, with switches and wiring"
     foreach bit $bits {
@@ -646,20 +718,8 @@ proc att::report {inputs} {
 
     lappend lines "" "cascade gain in state 0 [format %.4f [db [cascade_gain $design 0 $code]]] dB from the source, code $code"
 
-    set reference [step_errors $design $code]
-    lappend lines "" "drift of the step error in dB, trim code $code held, one switch scaled against poly"
-    lappend lines [state_header]
-    foreach name $switchNames {
-        foreach factor {1.7 0.7} {
-            set moved [step_errors [scaled_switch $design [list $name] $factor] $code]
-            lappend lines [error_line "$name x$factor" [lmap m $moved r $reference {expr {$m - $r}}]]
-        }
-    }
-    foreach factor {1.7 0.7} {
-        set moved [step_errors [scaled_switch $design $switchNames $factor] $code]
-        lappend lines [error_line "all x$factor" [lmap m $moved r $reference {expr {$m - $r}}]]
-        lappend lines [error_line "  total" $moved]
-    }
+    lappend lines "" "drift of the step error in dB, trim code $code held, one switch scaled against poly, then the wiring"
+    lappend lines {*}[drift_lines $design $code]
 
     lappend lines "" "cm impedance, trim code $code held, step error in dB"
     lappend lines [state_header]
@@ -667,6 +727,17 @@ proc att::report {inputs} {
         set trial $design
         dict set trial zcm $zcm
         lappend lines [error_line "cm $zcm Ohm" [step_errors $trial $code]]
+    }
+
+    if {[dict exists $inputs drawn]} {
+        set drawn [drawn_design $design $inputs $unit]
+        set drawnCode [best_code $drawn]
+        lappend lines "" "drawn networks, with the wiring entered"
+        lappend lines {*}[network_lines $drawn $unit]
+        lappend lines "" "drawn networks, step error in dB by trim code"
+        lappend lines {*}[code_lines $drawn]
+        lappend lines "" "drawn networks, drift of the step error in dB, trim code $drawnCode held"
+        lappend lines {*}[drift_lines $drawn $drawnCode]
     }
     join $lines \n
 }

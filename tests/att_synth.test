@@ -303,6 +303,75 @@ test main_exit_code {the program exits non-zero on bad input} -body {
     list [dict get $options -code] [string match "*missing input*" $message]
 } -result {1 1}
 
+test network_known {a network written as the report writes it gives its value and units} -body {
+    lassign [att::parse_network drawn {2s 13p 17p}] value n groups units
+    list [format %.6f $value] $n $groups $units
+} -result {2.135747 2 {13 17} 32}
+
+test network_parallel_only {parallel groups alone, the value below one unit} -body {
+    lassign [att::parse_network drawn {15p 15p}] value n groups units
+    list [format %.6f $value] $units
+} -result {0.133333 30}
+
+test network_garbled {a word that is not Ns or Np fails} -body {
+    att::parse_network "drawn r1_1" {3x}
+} -returnCodes error -match glob -result {drawn r1_1: "3x" is not Ns or Np*}
+
+test network_one_in_parallel {one unit written as a parallel group fails} -body {
+    att::parse_network "drawn r1_1" {1p}
+} -returnCodes error -match glob -result {*"1p" is not Ns or Np*}
+
+test network_empty {a network with no units fails} -body {
+    att::parse_network "drawn r1_1" {}
+} -returnCodes error -result {drawn r1_1 names no units}
+
+test input_drawn {a drawn line of an input file parses} -setup {
+    set path [makeFile "unit 2000\norder 1 4 8 2\ndrawn r2_1 2s 5p\n" drawn.in]
+} -body {
+    set inputs [att::parse_arguments [concat [list -input $path] $good]]
+    lindex [dict get $inputs drawn r2_1] 3
+} -cleanup {
+    removeFile drawn.in
+} -result 7
+
+test input_drawn_unknown {a drawn network of a resistor that does not exist fails} -setup {
+    set path [makeFile "unit 2000\norder 1 4 8 2\ndrawn r3_1 4p\n" drawn.in]
+} -body {
+    att::parse_arguments [list -input $path]
+} -cleanup {
+    removeFile drawn.in
+} -returnCodes error -match glob -result {*drawn.in:3: unknown resistor "r3_1"*}
+
+test drawn_values {every drawn network sets its resistor from the unit} -body {
+    set design [ideal_design {1 4 8 2} {1 0 2 0 4 0 8 0} {1 0 2 0 4 0 8 0} {}]
+    dict set design trim {0 0 0}
+    set inputs [dict create]
+    foreach name [att::resistor_names] { dict set inputs drawn $name [att::parse_network $name {4p}] }
+    dict set inputs drawn r1_1 [att::parse_network r1_1 {32p}]
+    dict set inputs drawn trim_2 [att::parse_network trim_2 {9s 2p}]
+    set drawn [att::drawn_design $design $inputs 2000.0]
+    list [dict get $drawn r1 1] [dict get $drawn r2 8] [lindex [dict get $drawn trim] 2]
+} -result {62.5 500.0 19000.0}
+
+test drawn_missing {drawn networks that leave a resistor out fail} -body {
+    set inputs [dict create drawn [dict create r1_1 [att::parse_network r1_1 {32p}]]]
+    att::drawn_design {} $inputs 2000.0
+} -returnCodes error -match glob -result {drawn networks must name every resistor, missing r2_1 r1_2*}
+
+test wiring_scaled {the wiring of every arm is scaled, none added} -body {
+    dict map {name value} [dict get [att::scaled_wiring [dict create wire {rt 2.0 rs 1.0}] 1.3] wire] {format %.6f $value}
+} -result {rt 2.600000 rs 1.300000}
+
+test wiring_drift_sign {more wiring in the 8 dB shunt arm makes its steps smaller, less makes them larger} -body {
+    set design [ideal_design {1 4 8 2} {1 57.75 2 114.8 4 223.5 8 431.6} {1 8663 2 4305 4 2097 8 946.6} \
+        {shunt1 0.0 shunt2 0.0 series4 0.0 shunt4 0.0 series8 0.0 shunt8 0.0 trim0 0.0 trim1 0.0 trim2 0.0}]
+    dict set design wire {r2_8 10.0}
+    set lines [att::drift_lines $design 4]
+    set more [lindex [lsearch -inline $lines {wiring x1.3*}] 9]
+    set less [lindex [lsearch -inline $lines {wiring x0.7*}] 9]
+    list [expr {$more < 0}] [expr {$less > 0}] [near $more [expr {-$less}] 1e-3]
+} -result {1 1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
