@@ -533,8 +533,8 @@ build/layout/att_core.sim.spice. That script restores the port list, which the G
 in the schematic's order, leaves out the 146 dummy units whose every terminal is on vss, and sums
 the capacitors between each pair of nets. None of this changes a result. signoff/maat_ladder.toml
 and signoff/crossings.toml name this netlist as the cell's extraction, so signoff checks that it
-matches the schematic and holds at least half of Magic's capacitance (it holds all of it, 3172 fF
-of wiring).
+matches the schematic and holds at least half of Magic's capacitance (it holds all of it, 3002 fF
+of wiring in the third drawing).
 
 signoff/att_core.toml signs the cell on Magic's RC extraction instead (``parasitics = "rc"`` on
 the cell), which signoff writes itself. ``make wiring`` makes the same extraction with
@@ -687,10 +687,11 @@ Every fixed part is entered in synth/att_synth.in, split by arm: an arm node's w
 among the arms it joins by the star of its pair resistances, the shunt arm takes its x figure,
 its part of the m node and its switch's path to the cm port, the series switches of the 4 and
 8 dB bits take their shares of the p nodes, Rs takes ``in`` and half of p0, and Rt takes its term
-and cm paths. The values entered were measured on the drawing before the unit counts changed;
-measured again on the final drawing they differ by up to 3.6 Ohm (r2_4, 12.7 to 16.3 Ohm), and
-the synthesis's own model of the drawn design with the final wiring still reads 0.058 dB at code
-4, its best code.
+and cm paths. layout/wire_entries.tcl makes this split from the pair listing, and ``make wiring``
+prints its ``wire`` lines after the listing. The unit counts were fitted to wiring measured on the
+drawing before the second one; measured again on the second drawing it differed by up to 3.6 Ohm
+(r2_4, 12.7 to 16.3 Ohm), and the drawn networks still read 0.058 dB at code 4, their best code.
+The third drawing's wiring is under Third drawing.
 
 What the redraw moved
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1077,13 +1078,30 @@ unit heads as in Wiring resistance, the fixed wiring is:
 
 The single via1 a strap (4.5 Ohm) sits in every unit alike and scales with the units, but this
 method counts it into the fixed figure of small groups (up to 2.25 Ohm more on a one-unit group).
-Only p0, m2, m8 and ``term`` now meet the 5 Ohm budget. The synthesis input was not changed.
-Entered there (one run of ``tclsh synth/att_synth.tcl`` on a copy of its input, split by arm as before),
-this wiring would give another network of 387 units, so the unit counts stay as set from the
-earlier drawing. The synthesis's own model of the drawn counts with the third drawing's wiring reads
-0.067 dB at code 4 (0.058 dB with the entered wiring), and code 4 is still its best code. The
-cell's bench on the RC extraction reads 0.006 to 0.007 dB less at every corner than on the
-second drawing, so the added wiring moved no step error the wrong way.
+Only p0, m2, m8 and ``term`` now meet the 5 Ohm budget. Fitted afresh to this wiring, the
+synthesis picks another network of 387 units, and a fourth drawing to those counts would move the
+wiring again, so the counts stay as fitted to the second drawing. The synthesis input holds the
+third drawing's wiring, as ``make wiring`` prints it (layout/wire_entries.tcl splits each node by
+arm), together with the drawn networks (``drawn`` lines), and its output judges the drawn networks
+with that wiring: 0.067 dB at code 4 (0.058 dB with the second drawing's wiring), and code 4 is
+still the best code, so the nominal die needs no trim. The cell's bench on the RC extraction reads
+0.006 to 0.007 dB less at every corner than on the second drawing, so the added wiring moved no
+step error the wrong way.
+
+The budget leaves 0.01 dB on any step for what the synthesis does not correct, the drift of metal
+against poly over -40 to 85 C and the spread of the vias. The synthesis output now scales all the
+entered wiring by 1.3 and by 0.7 against the poly, which covers a temperature coefficient of metal
+against poly up to about 4.5e-3 per kelvin over the 67 K from 27 C to -40 C (a value assumed here,
+not read from the kit, whose extraction gives the metal no temperature coefficient). The drawn
+networks then move by up to 0.017 dB (state 12), so the budget's drift is missed by that measure as
+well. The benches cannot show this drift, because the extracted wiring resistors keep their value
+at every corner.
+
+The three drawings are the three recorded attempts at the wiring and bandwidth budgets of the
+plan: the second drawing (two tiers, via arrays, metal2 tracks) and the third (narrower tracks and
+buses) each met the area, the shared cm wiring and the step error on the RC extraction, and
+neither met the 5 Ohm an arm or the 6 MHz. Both stay in signoff/pending with the third drawing's
+figures.
 
 Design failures on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
