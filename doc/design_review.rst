@@ -214,3 +214,133 @@ Review of the first cut
      - loses margin
      - Own rows hold each range's signed offset at three sigma about the mean.
      - offset_fast_spread and offset_lp_spread; make mc (outside CI)
+
+Review of the signed design
+---------------------------
+
+The signed design was read again as a whole, with an RC extraction of the drawn attenuator, and
+findings F1 to F12 were raised; a reading of the revised plan added G1 to G5. The rows below give
+the fix each finding now has and what covers it. The findings on modes and operating conditions
+(F6, F8 to F12, G1, G2 and G4) are not built yet and stand as rows of signoff/pending, which CI
+prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - An RC extraction of the first drawing found 25 to 36 Ohm of wiring in the arms, mostly in
+       single via2 and via3 cuts, and took the cell's step error to 0.341 dB at ss_hot against
+       0.135 dB capacitance-only.
+     - blocks step_error on the drawn core
+     - Redrawn twice: two tiers under the array, via arrays sized from the budget, tracks on one
+       metal, and each arm's fixed wiring (from ``make wiring``) entered in the synthesis, which
+       judges the drawn networks with it (0.067 dB at code 4, its best code). The cell reads
+       0.128 to 0.136 dB on its RC extraction over the five corners, 0.011 dB below the
+       capacitance-only figure at tt. The 5 Ohm an arm is missed on eleven arms after three
+       drawings.
+     - signoff/att_core.toml on the RC extraction at the five locked corners; ``make wiring``
+       prints each arm's wiring; pending row att_core_wiring
+   * - F2
+     - The wiring capacitance of the first drawing (2.9 pF) cost 13 MHz of state-0 bandwidth at tt,
+       and bandwidth_fast fell to 49.9 MHz at ff_hot_highrc with resistance.
+     - blocks bandwidth_fast at a crossing
+     - Each MIM capacitor and trim switch beside its shunt switch in two tiers under the array,
+       39,444 um2, and narrower tracks and buses in the third drawing: bandwidth_fast at
+       ff_hot_highrc 51.19 MHz at worst (state 15). The wiring capacitance still costs 12.7 MHz of
+       state-0 bandwidth at tt against 6 MHz, because it sits at the unit heads of every net.
+     - ac in signoff/maat_ladder.toml and signoff/crossings.toml; the area figure of
+       signoff/att_core.toml; pending row att_core_bandwidth
+   * - F3
+     - Straps reached 0.1 to 0.9 um over series-arm units and 2 to 6 um over shunt-arm units, and
+       metal2 covered 4 to 62% of the bodies row by row.
+     - loses margin (matching)
+     - Every unit has the same two straps ending at one depth, and every track slot over every
+       unit is drawn, the unused ones tied to vss.
+     - tests/unit_metal.test reads the drawn GDS and compares the metal over every unit body
+   * - F4
+     - The model gave every state of a range one pole pair fitted from state 0, so it carried none
+       of the 0.8 to 1.6 degrees that the states spread at 10 MHz.
+     - specification clause unmet
+     - Each state and range has its low-frequency gain and the attenuator's pole and zero, fitted
+       from that state's response, followed by the range's buffer pole pair with a real zero.
+     - model bench at the five corners: model_gain and the own row model_phase
+   * - F5
+     - The model had no output limit, noise, supply current or long record.
+     - specification clause unmet
+     - Output limits and a static curve from the buffer's dc transfer, each range's noise
+       density with its flicker corner and its supply current, all from the model bench's own
+       simulations at the corner; ``make sweeps``, ``make spectrum`` and ``make two-tone`` run on
+       the model. The static curve reads about 12 dB cleaner than the transistors, and the range
+       and power-down transitions wait for the pd pin.
+     - model bench prints each parameter; the long records in the datasheet; pending rows
+       model_linearity and model_transitions
+   * - F6
+     - The offset DAC's amplifier leaves saturation at the fast corners, and no bench shows its
+       loop's margin.
+     - unshown loop
+     - Not built.
+     - pending row osdac_loop
+   * - F7
+     - signoff/pending listed the noise stretch row and D7 only.
+     - wrong record
+     - A row for every part of F4 to F12 and G1 to G4 that is not built or not met.
+     - signoff/pending, printed by CI
+   * - F8
+     - A change of range on a load is still 53 to 210 mV off its settled waveform 100 ns later.
+     - datasheet rule broken
+     - Not built.
+     - pending row range_change
+   * - F9
+     - Capacitance on the cm pin takes the FVF's phase margin (26.7 degrees at 5 pF, ff_hot).
+     - unstable in use
+     - Not built.
+     - pending row cm_pin_load
+   * - F10
+     - bandwidth_fast follows ibias and misses at 9 uA (47.9 MHz at ff_hot_highrc).
+     - blocks bandwidth_fast in use
+     - Not built.
+     - pending rows ibias_range and limit_cases
+   * - F11
+     - vocm above 0.95 V fails THD at ss_hot.
+     - unstated range
+     - Not built.
+     - pending rows vocm_range and limit_cases
+   * - F12
+     - Three device comments of cmdrv and osdac state what the devices do not do.
+     - wrong record
+     - Not built; the comments are rewritten with the redesign of those blocks.
+     - pending row device_comments
+   * - G1
+     - A 1 uA power-down limit lies fifty times below the running clock's current.
+     - blocks the power-down row
+     - Not built.
+     - pending rows power_down and clock_gate
+   * - G2
+     - Wake-up within 1 us fails if cm or cmdrv's gate capacitor leaves its level in power-down.
+     - blocks the wake-up row
+     - Not built.
+     - pending row power_down
+   * - G3
+     - 1 Ohm an arm cannot be drawn with the cuts available (via1 4.5 Ohm, via2 and via3 3.41 Ohm).
+     - forces a third drawing
+     - The fixed wiring of each arm is entered in the synthesis and only its drift is budgeted;
+       the synthesis prints the steps with the wiring scaled by 1.3 and 0.7 (0.017 dB at worst,
+       against 0.01 dB).
+     - tests of the synthesis's wiring input and drift rows; design notes, Synthesis with fixed
+       wiring and Third drawing
+   * - G4
+     - Each limit case tested one row while others fail there.
+     - blocks supply_lp and THD at limit cases
+     - Not built.
+     - pending row limit_cases
+   * - G5
+     - The CI estimate started from 121 CPU minutes where the README measured 156.
+     - blocks the CI bound
+     - 156 CPU minutes is the base, and each addition gets its estimate before it goes in.
+     - design notes, CPU budget of the work beyond the specification; the README's CI time

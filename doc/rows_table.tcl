@@ -97,7 +97,7 @@ proc source_of {figure} {
         model.* { return "model" }
         logic.* { return "RTL" }
         flow.* { return "routed cells" }
-        default { return "att_core extracted" }
+        default { return "att_core C-only" }
     }
 }
 
