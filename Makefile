@@ -118,8 +118,21 @@ main: netlists extract model gates
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the configurations run side by side, so the short ones take the cores that the long one leaves
+# idle near its end; each log is printed whole, in order, once its run has ended
 signoff: netlists layout extract model gates
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & echo $$! > build/logs/$$name.pid; \
+	done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$(cat build/logs/$$name.pid) || status=1; \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 # the synthesis output is committed, so it must equal a fresh run
 synth-check:
