@@ -11,12 +11,13 @@ every change of attenuation through the OR of the old and the new code. Each bit
 series/shunt cell of res_high_po units and nfet_01v8_lvt switches, with gate resistors that give
 both switches of a bit one time constant.
 
-Every figure below names the run that made it and says where it comes from: the transistor
-circuit with att_core extracted from its drawn layout (capacitance only) and the buffer, cm driver,
-offset DAC, bias and ladder_ctrl from their schematics or synthesised netlist ("att_core
-extracted"), the Verilog-A model ("model"), the register-level logic ("RTL") or the routed
-standard cells ("routed cells"). The whole run is the clean-clone CI run of 2026-12-24 on commit
-2e138ff (``signoff run`` on every configuration).
+Every figure below names the run that made it and says what it was simulated on: the whole
+transistor circuit with att_core as the capacitance-only extraction of its drawn layout and the
+buffer, cm driver, offset DAC, bias and ladder_ctrl from their schematics or synthesised netlist
+("att_core C-only"), att_core alone on the RC extraction of its drawn layout ("att_core RC"), the
+Verilog-A model ("model"), the register-level logic ("RTL") or the routed standard cells ("routed
+cells"). Unless a figure names another, the run is the clean-clone CI run of 2026-12-25 on commit
+dabed32 (``signoff run`` on every configuration), with the third drawing of att_core.
 
 Ports
 -----
@@ -153,24 +154,29 @@ Each cell gives the worst value at the corner (over 20 fixed-seed dies where the
 and, in parentheses, its margin to the limit. The corners are the specification's typical corner
 and the hull of 1.62 to 1.98 V and -40 to 85 C. Every row is met but the stretch noise row. The
 supply rows are judged at tt alone, as the specification states them. The rows not named by the
-specification (step_error_100k, offset_fast_spread, offset_lp_spread and full_scale) are the
-project's own.
+specification (step_error_100k, offset_fast_spread, offset_lp_spread, full_scale and
+model_phase) are the project's own.
+
+att_core's own row, the step error between 1 kOhm ports at 10 MHz with the 8 dB trim at code 4,
+is judged on the RC extraction of the cell alone (signoff/att_core.toml): 0.131 dB at tt, 0.134 dB
+at ss_cold, 0.136 dB at ss_hot, 0.130 dB at ff_cold and 0.128 dB at ff_hot, against 0.3 dB (att_core
+RC, same run).
 
 .. include:: rows_table.rst
 
 At the corners where the passives move against the transistors (signoff/crossings.toml, nominal
-die, same run) the thinnest margins are bandwidth_fast at 51.1 MHz (ff_hot_highrc), thd_fast at
--54.1 dBc (ff_hot_lowv) and pm_buffer_fast at 61.1 deg (ss_cold_lowrc). Their supply current is
-printed and not judged: the low-power range draws 0.84 mA at ff_hot_lowv and 0.89 mA at
-ff_hot_highrc, above the 0.8 mA that the specification states at tt.
+die, same run) the thinnest margins are bandwidth_fast at 51.2 MHz (ff_hot_highrc, state 15),
+thd_fast at -54.1 dBc (ff_hot_lowv) and pm_buffer_fast at 61.1 deg (ss_cold_lowrc). Their supply
+current is printed at the two fast and hot crossings and not judged: the low-power range draws
+0.84 mA at ff_hot_lowv and 0.89 mA at ff_hot_highrc, above the 0.8 mA that the specification
+states at tt.
 
 Untrimmed figures
 -----------------
 
 The same run printed the figures before trim for every die. The trims are found at 27 C and
-1.8 V, so at the other corners a held code can leave a die slightly worse than its untrimmed
-figure: 17 of the 100 dies are, all by at most 0.0014 dB but two dies at ff_cold (0.0095 and
-0.012 dB).
+1.8 V, so at the other corners a held code can leave a die worse than its untrimmed figure: 13 of
+the 100 dies are, all by at most 0.0012 dB but three dies at ss_hot (0.009, 0.015 and 0.041 dB).
 
 .. list-table::
    :header-rows: 1
@@ -182,23 +188,23 @@ figure: 17 of the 100 dies are, all by at most 0.0014 dB but two dies at ff_cold
      - ff_cold
      - ff_hot
    * - step error at 10 MHz, untrimmed
-     - 0.108 dB
-     - 0.116 dB
-     - 0.164 dB
-     - 0.112 dB
-     - 0.100 dB
-   * - step error at 10 MHz, trimmed
-     - 0.110 dB
+     - 0.118 dB
+     - 0.124 dB
+     - 0.118 dB
+     - 0.144 dB
      - 0.117 dB
-     - 0.126 dB
-     - 0.113 dB
-     - 0.101 dB
+   * - step error at 10 MHz, trimmed
+     - 0.117 dB
+     - 0.124 dB
+     - 0.118 dB
+     - 0.121 dB
+     - 0.109 dB
    * - offset, untrimmed
-     - 3.96 mV
-     - 3.95 mV
-     - 3.93 mV
-     - 4.16 mV
-     - 4.10 mV
+     - 3.42 mV
+     - 3.57 mV
+     - 3.23 mV
+     - 3.79 mV
+     - 3.53 mV
 
 Glitch
 ------
@@ -206,9 +212,8 @@ Glitch
 main counts through the 16 states at 1 MHz full scale, loading each state through ladder_ctrl,
 and prints the worst deviation of the output from its settled waveform in the 100 ns after each
 load (the settled waveform being the same instants one signal period later). In the run named
-above it was 97.7 mV at tt, 97.3 mV at ss_cold and 75.3 mV at ss_hot (at the change from state 3
-to state 4, which passes through state 7), and 152.1 mV at ff_cold and 109.1 mV at ff_hot (at the
-change from state 7 to state 8, which passes through state 15). No row of the specification
+above it was 96.9 mV at tt, 93.3 mV at ss_cold, 72.6 mV at ss_hot, 156.2 mV at ff_cold and
+112.2 mV at ff_hot. No row of the specification
 judges it. The ADC should not sample in the 100 ns after a load.
 
 Noise
@@ -226,7 +231,7 @@ Current and area
 Supply current at tt in the run named above, with 1.0 Vpp at 1 MHz in the 0 dB state and the
 clock running at 100 MHz, is 1.61 mA in the fast range and 0.74 mA in the low-power range.
 
-att_core, as drawn (layout/att_core.tcl), measures 83,524 um2. ladder_ctrl, placed and routed by
+att_core, as drawn (layout/att_core.tcl, third drawing), measures 39,444 um2. ladder_ctrl, placed and routed by
 the stock flow in the flow bench of the run named above, has 1,230 um2 of standard cells in an
 80 um by 80 um block. The buffer, cm driver, offset DAC and
 bias are not drawn yet, so the area of the whole IP is not known.
@@ -247,12 +252,12 @@ middle codes. It changes range and code at once and has no power-down, and its s
 cleaner than the transistors at 1 MHz (see Long records below). These parts stand in the pending
 list.
 
-The model bench compares gain and phase with the whole transistor circuit (att_core extracted)
+The model bench compares gain and phase with the whole transistor circuit (att_core C-only)
 at 10 MHz in every state of both ranges. `make sweeps` runs the model bench at each corner and
 sweeps all 16 states in both ranges from 10 kHz to 200 MHz on the model (build/sweeps/sweeps.csv,
 each state's pole and zero in build/sweeps/poles.txt). The table below is from that run on the
-tree of commit c062118 (2026-12-25). The -3 dB frequencies (from the least to the most over the
-states) and the gains at 10 kHz, from the preceding stage's source to out, are model figures. The
+tree of commit c062118 (2026-12-25, first drawing of att_core). The -3 dB frequencies (from the
+least to the most over the states) and the gains at 10 kHz, from the preceding stage's source to out, are model figures. The
 transistors' least -3 dB frequency comes from the ac bench on the same tree. The last two columns
 are the model bench's worst differences from the transistors over the states of both ranges.
 
@@ -443,7 +448,7 @@ Long records
 `make spectrum` and `make two-tone` run the model bench at tt for the parameters and the thd bench
 at tt for the transistors' THD, and then simulate the model in the 0 dB state with 65,536 samples
 over 1009 us after 2 us of settling (coherent, no window). The figures below are from those
-targets on the tree of commit c062118 (2026-12-25), model figures except the transistors' THD.
+targets on the tree of commit c062118 (2026-12-25, first drawing of att_core), model figures except the transistors' THD.
 
 .. list-table::
    :header-rows: 1
@@ -483,28 +488,29 @@ the clean clone), the sweeps and `make mc-offset`. The gain plot alone is drawn 
 .. figure:: gain_states.png
 
    Gain of the 16 states from the preceding stage's source to out at tt, and each state against its
-   own gain at 10 kHz, model (make sweeps on the tree of commit c062118).
+   own gain at 10 kHz, model (make sweeps on the tree of commit c062118, first drawing
+   of att_core).
 
 .. figure:: step_error.png
 
-   Step error after trim by state at 10 MHz and 100 kHz, 20 dies at tt, att_core extracted
+   Step error after trim by state at 10 MHz and 100 kHz, 20 dies at tt, att_core C-only
    (steps bench of the run named above).
 
 .. figure:: buffer_loop.png
 
-   Loop gain and phase of the buffer at tt by a Tian probe, att_core extracted (stability bench
+   Loop gain and phase of the buffer at tt by a Tian probe, att_core C-only (stability bench
    of the run named above).
 
 .. figure:: thd_spectrum.png
 
-   Harmonics at 1.0 Vpp, 1 MHz, 0 dB state at tt, att_core extracted (thd bench of the run named
+   Harmonics at 1.0 Vpp, 1 MHz, 0 dB state at tt, att_core C-only (thd bench of the run named
    above).
 
 .. figure:: offset_histogram.png
 
-   Offset after trim of 200 dies at ff_hot, att_core extracted (make mc-offset on the tree of
-   commit 2e138ff).
+   Offset after trim of 200 dies at ff_hot, att_core C-only (make mc-offset on the tree of
+   commit 2e138ff, first drawing of att_core).
 
 .. figure:: att_core_layout.png
 
-   att_core as drawn by layout/att_core.tcl.
+   att_core as drawn by layout/att_core.tcl, third drawing.

@@ -1436,3 +1436,23 @@ the README's run.
 With these, CI is expected at about 164 CPU minutes, which leaves about 36 for the modes and
 operating conditions (four condition corners, power-down and wake-up transients, the model's
 transition fits) and the four leaves to be drawn.
+
+The clean-clone CI run on commit 1664f79 (third drawing, the model with every state, att_core
+signed on its RC extraction) took 32 min 38 s and 195.6 CPU minutes on 8 cores, above the
+estimate. The additions cost about what was estimated: att_core's five RC benches took 2.7 CPU
+minutes and the model bench 5.8 over its five corners. Most of the time sits in benches that did
+not change, whose runs (from their files' times) took 73 CPU minutes in steps (105 runs), 35 in
+main, 26 in offset and 18 in the crossings' supply bench. The third drawing did not slow them: one
+steps run at tt, ngspice alone on this machine, took 44.2 s with the third drawing's extraction
+and 66.7 s with the first drawing's. The earlier code was not rerun on this machine, so how much
+of the rise over the README's earlier runs comes from the machine was not measured.
+
+To bring CI within 30 minutes, ``make signoff`` runs the three configurations side by side, so the
+short ones take the cores that the main configuration leaves idle near its end, and the crossings
+print supply current only at the two fast and hot crossings, where it is highest (the other three
+read 0.66 to 1.47 mA in that run), which saves three supply runs of about 3.7 CPU minutes each.
+The clean-clone CI run on commit dabed32, which makes these two changes and no other, took 24 min
+29 s and 163.1 CPU minutes on 8 cores, with the same verdicts and every figure of the first run
+but main, which moved in its fifth digit (0.0820087 against 0.081996 dB at tt). The 32 CPU minutes
+between the two runs are more than the 11 that the supply runs account for; the rest was not
+isolated, so the CPU figure of one run carries an uncertainty of that order.

@@ -57,82 +57,91 @@ one held code serves the fast and the low-power range.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-24 on commit 2e138ff, through
+Every figure below comes from the clean-clone CI run of 2026-12-25 on commit dabed32, through
 `signoff run` on signoff/maat_ladder.toml (verdict SIGNOFF PASS), signoff/att_core.toml (SIGNOFF
-PASS) and signoff/crossings.toml (SIGNOFF PASS). The attenuator is the extraction of its drawn
-layout (capacitance only, see "Layout" below); the buffer, cm driver, DAC and bias are simulated
-from their schematics with estimated wire loads, and ladder_ctrl as its synthesised netlist of kit
-cells at transistor level, which is why signoff's own table says "on the schematic". model_gain
-and full_scale come from the Verilog-A model fitted at each corner, the logic rows from the RTL
-and the flow rows from the routed standard cells. Rows with mismatch ran 20 fixed-seed dies at
-each of the five locked corners; the crossings ran the nominal die. doc/datasheet.rst gives every
-row at every corner with its margin.
+PASS) and signoff/crossings.toml (SIGNOFF PASS). The source column says what each figure was
+simulated on:
+
+| source | circuit |
+|---|---|
+| att_core C-only | the whole transistor circuit, with att_core as Magic's capacitance-only extraction of its third drawing, the buffer, cm driver, DAC and bias from their schematics with estimated wire loads, and ladder_ctrl as its synthesised netlist of kit cells at transistor level (signoff's own table says "on the schematic" for this) |
+| att_core RC | att_core alone, as signoff's RC extraction of the same drawing, between 1 kOhm ports |
+| model | the Verilog-A model fitted at each corner from the model bench's own block simulations |
+| RTL, routed cells | ladder_ctrl's register-level logic, and its cells as the stock flow routes them |
+
+Rows with mismatch ran 20 fixed-seed dies at each of the five locked corners; the crossings ran
+the nominal die. doc/datasheet.rst gives every row at every corner with its margin.
 
 | row | limit | tt | worst locked corner | worst crossing | source |
 |---|---|---|---|---|---|
-| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.110 dB (worst of 20 dies) | 0.126 dB, ss_hot | 0.100 dB, ff_hot_lowv | att_core extracted |
-| step_error_100k (own row) | at most 0.3 dB | 0.100 dB (worst of 20 dies) | 0.121 dB, ff_cold | 0.113 dB, ss_cold_highv | att_core extracted |
-| bandwidth_fast | at least 50 MHz | 66.2 MHz | 60.0 MHz, ss_hot | 51.1 MHz, ff_hot_highrc | att_core extracted |
-| bandwidth_lp | at least 10 MHz | 27.4 MHz | 24.0 MHz, ss_hot | 19.5 MHz, ff_hot_highrc | att_core extracted |
-| thd_fast | at most -50 dBc | -62.2 dBc | -54.9 dBc, ss_hot | -54.1 dBc, ff_hot_lowv | att_core extracted |
-| thd_lp | at most -50 dBc | -63.7 dBc | -55.9 dBc, ss_hot | -55.8 dBc, ff_hot_lowv | att_core extracted |
-| pm_buffer_fast | at least 55 deg | 66.1 deg | 62.2 deg, ss_cold | 61.1 deg, ss_cold_lowrc | att_core extracted |
-| pm_buffer_lp | at least 55 deg | 70.8 deg | 69.8 deg, ss_hot | 67.3 deg, ss_cold_lowrc | att_core extracted |
-| pm_cm_fast | at least 55 deg | 67.1 deg | 61.5 deg, ff_hot | 61.4 deg, ff_hot_lowv | att_core extracted |
-| pm_cm_lp | at least 55 deg | 67.1 deg | 61.5 deg, ff_hot | 61.4 deg, ff_hot_lowv | att_core extracted |
-| offset (trimmed, worse range) | at most 2 mV | 0.48 mV (worst of 20 dies) | 0.97 mV, ff_cold | 0.65 mV, ff_hot_highrc | att_core extracted |
-| offset_fast_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -0.82 to 0.97 mV over all corners | | att_core extracted |
-| offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.32 to 1.15 mV over all corners | | att_core extracted |
-| supply_fast (1.0 Vpp, 0 dB, clock running) | at most 2.6 mA | 1.608 mA | tt only | 2.00 mA, ff_hot_highrc (printed) | att_core extracted |
-| supply_lp (1.0 Vpp, 0 dB, clock running) | at most 0.8 mA | 0.737 mA | tt only | 0.89 mA, ff_hot_highrc (printed) | att_core extracted |
-| main_typical (1 MHz transient through the registers) | at most 0.3 dB | 0.061 dB | tt only | | att_core extracted |
-| main | at most 0.3 dB | 0.061 dB | 0.089 dB, ss_hot | | att_core extracted |
-| model_gain | at most 0.1 dB | 0.038 dB | 0.049 dB, ss_hot | | model against att_core extracted |
-| full_scale (own row) | 0.966 to 1.035 Vpp | 1.0005 Vpp | 0.994 Vpp, ff_hot | | model |
+| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.117 dB (worst of 20 dies) | 0.124 dB, ss_cold | 0.107 dB, ss_hot_highrc | att_core C-only |
+| step_error_100k (own row) | at most 0.3 dB | 0.109 dB (worst of 20 dies) | 0.144 dB, ff_cold | 0.121 dB, ss_cold_highv | att_core C-only |
+| step_error of att_core alone (own configuration) | at most 0.3 dB | 0.131 dB | 0.136 dB, ss_hot | | att_core RC |
+| bandwidth_fast | at least 50 MHz | 66.5 MHz | 58.3 MHz, ss_hot | 51.2 MHz, ff_hot_highrc | att_core C-only |
+| bandwidth_lp | at least 10 MHz | 27.4 MHz | 24.0 MHz, ss_hot | 19.5 MHz, ff_hot_highrc | att_core C-only |
+| thd_fast | at most -50 dBc | -62.1 dBc | -54.8 dBc, ss_hot | -54.1 dBc, ff_hot_lowv | att_core C-only |
+| thd_lp | at most -50 dBc | -63.6 dBc | -55.8 dBc, ss_hot | -55.8 dBc, ff_hot_lowv | att_core C-only |
+| pm_buffer_fast | at least 55 deg | 66.1 deg | 62.2 deg, ss_cold | 61.1 deg, ss_cold_lowrc | att_core C-only |
+| pm_buffer_lp | at least 55 deg | 70.8 deg | 69.8 deg, ss_hot | 67.3 deg, ss_cold_lowrc | att_core C-only |
+| pm_cm_fast | at least 55 deg | 67.3 deg | 61.7 deg, ff_hot | 61.7 deg, ff_hot_lowv | att_core C-only |
+| pm_cm_lp | at least 55 deg | 67.3 deg | 61.7 deg, ff_hot | 61.7 deg, ff_hot_lowv | att_core C-only |
+| offset (trimmed, worse range) | at most 2 mV | 0.45 mV (worst of 20 dies) | 0.92 mV, ff_hot | 0.65 mV, ff_hot_highrc | att_core C-only |
+| offset_fast_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -0.87 to 0.69 mV over all corners | | att_core C-only |
+| offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.00 to 1.12 mV over all corners | | att_core C-only |
+| supply_fast (1.0 Vpp, 0 dB, clock running) | at most 2.6 mA | 1.608 mA | tt only | 2.00 mA, ff_hot_highrc (printed) | att_core C-only |
+| supply_lp (1.0 Vpp, 0 dB, clock running) | at most 0.8 mA | 0.737 mA | tt only | 0.89 mA, ff_hot_highrc (printed) | att_core C-only |
+| main_typical (1 MHz transient through the registers) | at most 0.3 dB | 0.082 dB | tt only | | att_core C-only |
+| main | at most 0.3 dB | 0.082 dB | 0.114 dB, ff_cold | | att_core C-only |
+| model_gain | at most 0.1 dB | 0.0027 dB | 0.0087 dB, ss_hot | | model against att_core C-only |
+| model_phase (own row) | at most 1 deg | 0.061 deg | 0.176 deg, ss_hot | | model against att_core C-only |
+| full_scale (own row) | 0.966 to 1.035 Vpp | 1.005 Vpp | 0.999 Vpp, ss_hot | | model |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | | | RTL |
 | flow_violations | 0 | 0 | | | routed cells |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.441 ns slow, 0.257 ns fast | | | routed cells |
-| phase_spread (stretch) | at most 2 deg | 0.76 deg | 1.03 deg, ss_cold | | att_core extracted |
-| noise (stretch) | at most 150 uVrms | 217 uVrms | 255 uVrms, ff_hot | | missed, att_core extracted |
+| phase_spread (stretch) | at most 2 deg | 1.02 deg | 1.13 deg, ss_cold | | att_core C-only |
+| noise (stretch) | at most 150 uVrms | 217 uVrms | 255 uVrms, ff_hot | | missed, att_core C-only |
 
 The same run printed these figures, which no row judges. Untrimmed, the worst step error of the
-20 dies is 0.108 dB at tt and 0.164 dB at ss_hot. In 17 of the 100 dies the trimmed figure at the
-die's corner is worse than the untrimmed one, by at most 0.0014 dB except at ff_cold, where two
-dies lose 0.0095 and 0.012 dB, because the code is chosen at 27 C and 1.8 V. Untrimmed, the worst offset is
-4.0 mV at tt and 4.2 mV at ff_cold. Each state's step errors at 100 kHz, 1 MHz and 10 MHz agree
-within 0.046 dB at tt and 0.056 dB everywhere. The buffer loop crosses over at 69 MHz (fast) and
-20 MHz (low-power) at tt. After a load the output deviates from its settled waveform by at most
-98 mV at tt and 152 mV at ff_cold (glitch_mv of main, at the change to state 4 or state 8). The
-supply figures at the crossings are printed, not judged: the specification states supply current
-at tt.
+20 dies is 0.118 dB at tt and 0.144 dB at ff_cold. In 13 of the 100 dies the trimmed figure at the
+die's corner is worse than the untrimmed one, by at most 0.0012 dB except at ss_hot, where three
+dies lose 0.009, 0.015 and 0.041 dB, because the code is chosen at 27 C and 1.8 V. Untrimmed, the
+worst offset is 3.4 mV at tt and 3.8 mV at ff_cold. The buffer loop crosses over at 69 MHz (fast)
+and 20 MHz (low-power) at tt. After a load the output deviates from its settled waveform by at
+most 97 mV at tt and 156 mV at ff_cold (glitch_mv of main). The supply figures at the crossings are
+printed, not judged: the specification states supply current at tt.
 
-`make mc-offset` ran 200 dies of offset at ff_hot on the extracted attenuator (`signoff sim`,
-2026-12-24, on the tree of commit 2e138ff): every die met the row, the worst at 1.30 mV, and the
-mean plus and minus three sigma lie within -0.83 to 0.75 mV (fast) and -0.43 to 1.27 mV
-(low-power). `make mc-steps` ran 200 dies of steps at ss_hot on the same tree: every die met
-step_error and step_error_100k, the worst at 0.140 dB (10 MHz) and 0.120 dB (100 kHz).
+`make mc-offset` and `make mc-steps` ran 200 dies on the first drawing of att_core (`signoff sim`,
+2026-12-24, on the tree of commit 2e138ff, capacitance-only extraction): every die met offset at
+ff_hot, the worst at 1.30 mV, with the mean plus and minus three sigma within -0.83 to 0.75 mV
+(fast) and -0.43 to 1.27 mV (low-power), and every die met step_error and step_error_100k at
+ss_hot, the worst at 0.140 dB (10 MHz) and 0.120 dB (100 kHz). They were not rerun on the third
+drawing.
 
-Rows that are not met are listed in `signoff/pending`, which CI prints: the stretch noise row, and
-direct Newton, which still fails at every operating point of the whole circuit (review finding
-D7, pending row convergence_d7); the configurations find each one by source stepping.
+Rows that are not met, and parts of the plan that are not built yet, are listed in
+`signoff/pending`, which CI prints: the stretch noise row, direct Newton at the whole circuit's
+operating points (review finding D7), the modes and operating conditions not yet closed, the
+leaves not yet drawn, the model's linearity and transitions, and two budgets of att_core's
+drawing (the fixed wiring of 5 Ohm an arm and the 6 MHz of state-0 bandwidth lost to wiring
+capacitance) that three drawings did not meet.
 
 ## Layout
 
 `make layout` runs layout/att_core.tcl in Magic and writes build/layout/att_core.gds, which is not
 committed. The script draws the whole attenuator from the kit's device generators: 400 resistor
-units of 2 kOhm in 11 rows of 40 with a ring of dummies, each bit's rows in mirror about the
-middle row, and below them two tiers, the series and shunt switches, trim switches and MIM
-capacitors above and the gate resistors and inverters below, joined to the array through channels
-of metal4 tracks. The shunt switches return into a metal4 cm strap. signoff/att_core.toml judges
-the drawn cell: drc (KLayout and Magic), lvs, extraction, its own row on att_core alone (step
-error between 1 kOhm ports at 10 MHz) simulated on Magic's RC extraction, and a planted layout
-fault (one resistor unit joined to the wrong net, which lvs must refuse). `make wiring` reports
-the wiring resistance of every arm from that RC extraction. `make extract` writes the netlist that
-the whole-circuit benches simulate, build/layout/att_core.sim.spice: Magic's flat
-capacitance-only extraction of the GDS, with the ports in the schematic's order and the shorted
-dummy units left out. signoff/maat_ladder.toml and signoff/crossings.toml name it as the cell's
-extraction, so signoff checks it against the schematic, and simulate it in every bench. doc/att_core_layout.png shows the cell (`make layout-png` renders it
-from the GDS with KLayout's python module, `$PYTHON_EXE`).
+units of 2 kOhm in an array of 11 rows of 40 with a ring of dummies, each bit's rows in mirror
+about the middle row and every unit under the same metal, and below the array two tiers, the
+switches with each MIM capacitor and trim switch beside its shunt switch, then the gate resistors
+and inverter drivers. The cell is 39,444 um2 (third drawing). signoff/att_core.toml judges the
+drawn cell on signoff's RC extraction: drc (KLayout and Magic), lvs, the extraction, its own row on
+att_core alone (step error between 1 kOhm ports at 10 MHz) and a planted layout fault (one
+resistor unit joined to the wrong net, which lvs must refuse). `make extract` writes the netlist
+that the benches of signoff/maat_ladder.toml and signoff/crossings.toml simulate,
+build/layout/att_core.sim.spice: Magic's flat capacitance-only extraction of the GDS, with the
+ports in the schematic's order and the shorted dummy units left out. `make wiring` reports the
+wiring resistance of every arm from an RC extraction and prints the `wire` lines that the
+attenuator synthesis takes, and `tests/unit_metal.test` checks the metal over every unit body of
+the drawn GDS. doc/att_core_layout.png shows the cell (`make layout-png` renders it from the GDS
+with KLayout's python module, `$PYTHON_EXE`).
 
 ![att_core layout](doc/att_core_layout.png)
 
@@ -156,18 +165,17 @@ make main       # netlists, att_core drawn and extracted, the model and ladder_c
 .ci/run         # installs what CI needs, then make test: everything built from source, unit tests, signoff run
 ```
 
-`make test` is the test command. On a clean clone with an empty HOME, on 8 cores on 2026-12-24
-(`/usr/bin/time -v`, user plus system), `.ci/run` took 22 min 39 s and 145.5 CPU minutes at
-commit 2e138ff, the run that the results above come from, with the model, the logic, the flow and
-ladder_ctrl at transistor level in main and supply. The same run on commit 86855ad, which changes
-only documents, the plot and sweep scripts and one test input, took 24 min 28 s and 155.6 CPU
-minutes, with the same verdicts and every figure of maat_ladder.toml and crossings.toml equal but
-main at tt (0.0609625 against 0.0609496 dB). On commit 1462276, which writes the model's harness
-once for the model bench and the sweeps, it took 23 min 33 s and 155.5 CPU minutes, with the same
-verdicts and every figure equal to the run on 2e138ff. Earlier runs took 14 min 35 s and 107.2 CPU minutes
-(commit 003eced, before the model and the logic) and 25 min 25 s and 184.8 CPU minutes (commit
-1244a0f, gmin stepping). At 156 CPU minutes a 2-core machine needs about 78 minutes, within CI's
-120-minute limit. `make synth` rewrites the attenuator synthesis output, which is committed and
+`make test` is the test command. On a clean clone with an empty HOME, on 8 cores on 2026-12-25
+(`/usr/bin/time -v`, user plus system), `.ci/run` took 24 min 29 s and 163.1 CPU minutes at
+commit dabed32, the run that the results above come from, with the three sign-off configurations
+running side by side. The run on commit 1664f79, the same design with the configurations run one
+after another and the crossings' supply printed at all five crossings, took 32 min 38 s and
+195.6 CPU minutes with the same verdicts and figures (main moved in its fifth digit); the design
+notes (CPU budget of the work beyond the specification) give where the time goes. The signed
+design before the redrawn attenuator and the model with every state took 22 min 39 s to 24 min
+28 s and 145.5 to 155.6 CPU minutes (commits 2e138ff, 86855ad and 1462276, 2026-12-24). At
+164 CPU minutes a 2-core machine needs about 82 minutes, within CI's 120-minute limit; at 196 it
+would need about 98. `make synth` rewrites the attenuator synthesis output, which is committed and
 must equal a fresh run.
 
 | path | contents |
@@ -177,7 +185,7 @@ must equal a fresh run.
 | model/ | the Verilog-A model for OpenVAF and the scripts of `make sweeps`, `make spectrum` and `make two-tone` |
 | flow/ | ladder_ctrl through the stock OpenROAD flow on sky130hd, and the flow bench |
 | benches/ | ngspice decks, one for each group of rows, and the shared harness |
-| layout/ | Magic script that draws att_core from the kit's device generators, its flat extraction and the script that readies that netlist for the benches |
+| layout/ | Magic script that draws att_core from the kit's device generators, its flat extraction and the script that readies that netlist for the benches, the wiring report of each arm and its synthesis entries, the metal check of the unit bodies and the layout plot |
 | synth/ | attenuator synthesis script, its input and its generated output; ladder_ctrl's synthesis and its conversion to a transistor netlist of kit cells |
 | tests/ | tcltest suites of the project's scripts and measurements (synthesis, netlist comparisons, extraction, model fit, logic bench, flow reports, gate netlist, datasheet table); inputs in tests/cases/, a kit excerpt in tests/fixtures/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (maat_ladder.toml, att_core.toml for the drawn attenuator), corners where passives move against transistors (crossings.toml), locked limits and the pending list |
