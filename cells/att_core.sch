@@ -14,18 +14,18 @@ T {1k, rg x cg of every bit as in the 320 um switch} 1580 -330 0 0 0.2 0.2 {}
 T {2.65 ohm at tt, sized by thd against capacitance, 16 fingers of 20 um} 2660 -200 0 0 0.2 0.2 {}
 T {1k, rg x cg of every bit as in the 320 um switch} 2720 -330 0 0 0.2 0.2 {}
 T {r2 4401 ohm} 380 400 0 0 0.2 0.2 {}
-T {28.3 ohm at tt, 0.65% of arm} 660 710 0 0 0.2 0.2 {}
+T {28.3 ohm at tt, 0.64% of arm} 660 710 0 0 0.2 0.2 {}
 T {8k for 30 um} 380 710 0 0 0.2 0.2 {}
 T {r2 2445 ohm} 1220 300 0 0 0.2 0.2 {}
-T {14.1 ohm at tt, 0.65% of arm} 1500 710 0 0 0.2 0.2 {}
+T {14.1 ohm at tt, 0.58% of arm} 1500 710 0 0 0.2 0.2 {}
 T {4k for 60 um} 1220 710 0 0 0.2 0.2 {}
 T {r2 1119 ohm, trim branches in parallel} 1950 350 0 0 0.2 0.2 {}
-T {7.1 ohm at tt, 0.64% of arm} 2340 710 0 0 0.2 0.2 {}
+T {7.1 ohm at tt, 0.63% of arm} 2340 710 0 0 0.2 0.2 {}
 T {2k for 120 um} 2060 710 0 0 0.2 0.2 {}
 T {0.05 db branch 7.802e+04 ohm} 2540 590 0 0 0.2 0.2 {}
 T {0.1 db branch 3.868e+04 ohm} 2780 590 0 0 0.2 0.2 {}
 T {0.2 db branch 1.901e+04 ohm} 3020 590 0 0 0.2 0.2 {}
-T {trim switches 437 ohm, 0.6% to 2.2% of branch} 3120 220 0 0 0.2 0.2 {}
+T {trim switches 437 ohm, 0.56% to 2.3% of branch} 3120 220 0 0 0.2 0.2 {}
 T {r2 2112 ohm} 3300 300 0 0 0.2 0.2 {}
 T {14.1 ohm at tt, 0.67% of arm} 3580 710 0 0 0.2 0.2 {}
 T {4k for 60 um} 3300 710 0 0 0.2 0.2 {}

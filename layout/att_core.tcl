@@ -514,24 +514,30 @@ proc strip_vias {cx nf sy dy reach} {
     }
 }
 
-# a series switch: the drain bar rises as a metal3 plate as wide as the device, the source bar
-# runs out left past the gate to a wide column of its own
-proc series {name w nf gate source drain} {
-    set x [expr {$::cursor + 3.2}]
+# a switch of w by nf fingers below the device row's top, its gate strapped and via1 along its
+# strips; the source bar sits below the drain bar (series) or above it (shunt)
+proc switch_body {name x w nf gate source_side} {
     set y [expr {$::device_top - $w - 2.6}]
     set box [place sky130_fd_pr__nfet_01v8_lvt $name $x $y [list w $w l 0.15 nf $nf]]
     check_mos $name $box $w $nf
-    lassign $box x1 y1 x2 y2
     lassign [centre $box] cx cy
     set half [expr {$nf * 0.24}]
-
     set gx [gate_strap $gate $cx $cy $w $half]
-
     set offset [expr {$w / 4.0}]
-    set sy [expr {$cy - $offset}]
-    set dy [expr {$cy + $offset}]
+    set sign [expr {$source_side eq "below" ? -1 : 1}]
+    set sy [expr {$cy + $sign * $offset}]
+    set dy [expr {$cy - $sign * $offset}]
     set bar [expr {min($offset - 0.08, 1.5)}]
     strip_vias $cx $nf $sy $dy [expr {$offset - 0.3}]
+    dict create box $box cx $cx cy $cy half $half gx $gx offset $offset sy $sy dy $dy bar $bar
+}
+
+# a series switch: the drain bar rises as a metal3 plate as wide as the device, the source bar
+# runs out left past the gate to a wide column of its own
+proc series {name w nf gate source drain} {
+    set body [switch_body $name [expr {$::cursor + 3.2}] $w $nf $gate below]
+    lassign [dict get $body box] x1 y1 x2 y2
+    dict with body {}
 
     # drain plate, its via2 between the drain strips' via1
     set plate_left [expr {$cx - $half - 0.3}]
@@ -557,21 +563,9 @@ proc series {name w nf gate source drain} {
 # a shunt switch under the cm strap: cm on the upper bar and up through a metal3 sheet as wide
 # as the device, the arm's node on the lower bar out to a wide column at the right
 proc shunt {name w nf gate drain} {
-    set x $::cursor
-    set y [expr {$::device_top - $w - 2.6}]
-    set box [place sky130_fd_pr__nfet_01v8_lvt $name $x $y [list w $w l 0.15 nf $nf]]
-    check_mos $name $box $w $nf
-    lassign $box x1 y1 x2 y2
-    lassign [centre $box] cx cy
-    set half [expr {$nf * 0.24}]
-
-    set gx [gate_strap $gate $cx $cy $w $half]
-
-    set offset [expr {$w / 4.0}]
-    set sy [expr {$cy + $offset}]
-    set dy [expr {$cy - $offset}]
-    set bar [expr {min($offset - 0.08, 1.5)}]
-    strip_vias $cx $nf $sy $dy [expr {$offset - 0.3}]
+    set body [switch_body $name $::cursor $w $nf $gate above]
+    lassign [dict get $body box] x1 y1 x2 y2
+    dict with body {}
 
     set dx [expr {max($cx + $half + 1.6, $x2 + 0.2)}]
     set sheet_left [expr {$gx + 0.7}]
