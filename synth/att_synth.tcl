@@ -630,7 +630,10 @@ proc att::drift_lines {design code} {
 
 # the drawn networks in place of the quantised ones, with the wiring entered
 proc att::drawn_design {design inputs unit} {
-    set missing [lmap name [resistor_names] {expr {[dict exists $inputs drawn $name] ? [continue] : $name}}]
+    set missing {}
+    foreach name [resistor_names] {
+        if {![dict exists $inputs drawn $name]} { lappend missing $name }
+    }
     if {[llength $missing] > 0} { error "drawn networks must name every resistor, missing $missing" }
     foreach name [resistor_names] {
         set network [dict get $inputs drawn $name]
