@@ -50,9 +50,11 @@ proc sim_netlist {source target cell ports ground} {
         }
         lappend body $line
     }
+    # Magic writes the capacitors in an order that changes from run to run, so they are sorted
+    # by net pair to give every run the same netlist
     set index 0
-    dict for {pair value} $farads {
-        lappend body "Cw$index [lindex $pair 0] [lindex $pair 1] [format %.6g $value]"
+    foreach pair [lsort [dict keys $farads]] {
+        lappend body "Cw$index [lindex $pair 0] [lindex $pair 1] [format %.6g [dict get $farads $pair]]"
         incr index
     }
     if {$subckts != 1 || $ends != 1} { error "$source holds no single subcircuit" }

@@ -20,6 +20,22 @@ test shorted_dummies_dropped {every device with all terminals on vss goes, and n
     list $count [lmap line [lines_of $out] {expr {[string match X* $line] ? [lindex $line 0] : [continue]}}]
 } -result {3 {X0 X2 X5}}
 
+test capacitor_order_kept_out {the capacitors come out in the same order whatever order they come in} -body {
+    set lines [lines_of $dummies]
+    set caps [lsearch -all -inline -glob $lines C*]
+    set others [lsearch -all -inline -not -glob $lines C*]
+    set reversed [file join [temporaryDirectory] reordered.spice]
+    set handle [open $reversed w]
+    puts $handle [join [linsert $others end-1 {*}[lrange $caps 1 end] [lindex $caps 0]] \n]
+    close $handle
+    sim_netlist $dummies $out cell {vdd vss in out} vss
+    set first [lsearch -all -inline -glob [lines_of $out] C*]
+    sim_netlist $reversed $out cell {vdd vss in out} vss
+    set second [lsearch -all -inline -glob [lines_of $out] C*]
+    file delete $reversed
+    list [expr {$first eq $second}] [llength $first]
+} -result {1 2}
+
 test ports_in_order {the subcircuit line carries the ports in the order given, and its end the name} -body {
     sim_netlist $dummies $out att_core {out in vss vdd} vss
     set lines [lines_of $out]
