@@ -1125,6 +1125,12 @@ Design failures on the way
 - Unused track slots tied to the neighbouring ladder net in place of vss gave 1.3 MHz in state 0
   at tt, but state 15 then became the worst at the crossing at 50.55 MHz, against 50.61 MHz, so
   the slots stay on vss.
+- Two clean-clone CI runs of the same tree gave main figures that differed in the fifth digit
+  (0.081996 and 0.0820087 dB at tt). Magic writes the capacitors of the flat extraction in an
+  order that changes from run to run, and the summed netlist kept that order, so the matrix was
+  ordered differently in each run. layout/sim_netlist.tcl now sorts the capacitors by net pair,
+  and two extractions made apart (a local build and the clean-clone CI run on commit e5de366) gave
+  the same netlist byte for byte.
 
 Checks run
 ~~~~~~~~~~
