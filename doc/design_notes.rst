@@ -1128,7 +1128,8 @@ Design failures on the way
 - Two clean-clone CI runs of the same tree gave main figures that differed in the fifth digit
   (0.081996 and 0.0820087 dB at tt). Magic writes the capacitors of the flat extraction in an
   order that changes from run to run, and the summed netlist kept that order, so the matrix was
-  ordered differently in each run. layout/sim_netlist.tcl now sorts the capacitors by net pair,
+  ordered differently in each run, which is the likely cause (a repeated run with the sorted
+  netlist was not made). layout/sim_netlist.tcl now sorts the capacitors by net pair,
   and two extractions made apart (a local build and the clean-clone CI run on commit e5de366) gave
   the same netlist byte for byte.
 
