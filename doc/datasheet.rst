@@ -17,7 +17,7 @@ buffer, cm driver, offset DAC, bias and ladder_ctrl from their schematics or syn
 ("att_core C-only"), att_core alone on the RC extraction of its drawn layout ("att_core RC"), the
 Verilog-A model ("model"), the register-level logic ("RTL") or the routed standard cells ("routed
 cells"). Unless a figure names another, the run is the clean-clone CI run of 2026-12-25 on commit
-dabed32 (``signoff run`` on every configuration), with the third drawing of att_core.
+e5de366 (``signoff run`` on every configuration), with the third drawing of att_core.
 
 Ports
 -----

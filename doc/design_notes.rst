@@ -1463,3 +1463,12 @@ The clean-clone CI run on commit dabed32, which makes these two changes and no o
 but main, which moved in its fifth digit (0.0820087 against 0.081996 dB at tt). The 32 CPU minutes
 between the two runs are more than the 11 that the supply runs account for; the rest was not
 isolated, so the CPU figure of one run carries an uncertainty of that order.
+
+The run on commit e5de366, whose only change to a simulated netlist is the sorted capacitor order
+(Design failures on the way, under Third drawing), took 24 min 10 s and 162.8 CPU minutes. That
+order alone moved several figures: a trimmed offset at ff_hot from 0.21 to 0.32 mV (sample 8), the
+offset at the ff_hot_lowv crossing from 0.46 to 0.64 mV, and model_gain at ss_hot from 0.0087 to
+0.0038 dB, with no verdict changed. The offset search lands on the neighbouring code where two
+codes nearly tie, so an offset figure carries about one DAC step (0.47 mV) of such spread, and the
+model's fit at ss_hot moves with the solution of its block simulations. The README and the
+datasheet give the figures of this run.

@@ -57,7 +57,7 @@ one held code serves the fast and the low-power range.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 on commit dabed32, through
+Every figure below comes from the clean-clone CI run of 2026-12-25 on commit e5de366, through
 `signoff run` on signoff/maat_ladder.toml (verdict SIGNOFF PASS), signoff/att_core.toml (SIGNOFF
 PASS) and signoff/crossings.toml (SIGNOFF PASS). The source column says what each figure was
 simulated on:
@@ -87,13 +87,13 @@ the nominal die. doc/datasheet.rst gives every row at every corner with its marg
 | pm_cm_lp | at least 55 deg | 67.3 deg | 61.7 deg, ff_hot | 61.7 deg, ff_hot_lowv | att_core C-only |
 | offset (trimmed, worse range) | at most 2 mV | 0.45 mV (worst of 20 dies) | 0.92 mV, ff_hot | 0.65 mV, ff_hot_highrc | att_core C-only |
 | offset_fast_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -0.87 to 0.69 mV over all corners | | att_core C-only |
-| offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.00 to 1.12 mV over all corners | | att_core C-only |
+| offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.00 to 1.10 mV over all corners | | att_core C-only |
 | supply_fast (1.0 Vpp, 0 dB, clock running) | at most 2.6 mA | 1.608 mA | tt only | 2.00 mA, ff_hot_highrc (printed) | att_core C-only |
 | supply_lp (1.0 Vpp, 0 dB, clock running) | at most 0.8 mA | 0.737 mA | tt only | 0.89 mA, ff_hot_highrc (printed) | att_core C-only |
 | main_typical (1 MHz transient through the registers) | at most 0.3 dB | 0.082 dB | tt only | | att_core C-only |
 | main | at most 0.3 dB | 0.082 dB | 0.114 dB, ff_cold | | att_core C-only |
-| model_gain | at most 0.1 dB | 0.0027 dB | 0.0087 dB, ss_hot | | model against att_core C-only |
-| model_phase (own row) | at most 1 deg | 0.061 deg | 0.176 deg, ss_hot | | model against att_core C-only |
+| model_gain | at most 0.1 dB | 0.0027 dB | 0.0038 dB, ss_hot | | model against att_core C-only |
+| model_phase (own row) | at most 1 deg | 0.061 deg | 0.073 deg, ss_cold | | model against att_core C-only |
 | full_scale (own row) | 0.966 to 1.035 Vpp | 1.005 Vpp | 0.999 Vpp, ss_hot | | model |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | | | RTL |
 | flow_violations | 0 | 0 | | | routed cells |
@@ -166,16 +166,16 @@ make main       # netlists, att_core drawn and extracted, the model and ladder_c
 ```
 
 `make test` is the test command. On a clean clone with an empty HOME, on 8 cores on 2026-12-25
-(`/usr/bin/time -v`, user plus system), `.ci/run` took 24 min 29 s and 163.1 CPU minutes at
-commit dabed32, the run that the results above come from, with the three sign-off configurations
-running side by side. The run on commit 1664f79, the same design with the configurations run one
-after another and the crossings' supply printed at all five crossings, took 32 min 38 s and
-195.6 CPU minutes with the same verdicts and figures (main moved in its fifth digit); the design
-notes (CPU budget of the work beyond the specification) give where the time goes. The signed
-design before the redrawn attenuator and the model with every state took 22 min 39 s to 24 min
-28 s and 145.5 to 155.6 CPU minutes (commits 2e138ff, 86855ad and 1462276, 2026-12-24). At
-164 CPU minutes a 2-core machine needs about 82 minutes, within CI's 120-minute limit; at 196 it
-would need about 98. `make synth` rewrites the attenuator synthesis output, which is committed and
+(`/usr/bin/time -v`, user plus system), `.ci/run` took 24 min 10 s and 162.8 CPU minutes at
+commit e5de366, the run that the results above come from, with the three sign-off configurations
+running side by side. On commit dabed32, whose extracted netlist held the same capacitors in
+another order, it took 24 min 29 s and 163.1 CPU minutes with the same verdicts. On commit
+1664f79, the same design with the configurations run one after another and the crossings' supply
+printed at all five crossings, it took 32 min 38 s and 195.6 CPU minutes; the design notes (CPU
+budget of the work beyond the specification) give where the time goes. The signed design before
+the redrawn attenuator and the model with every state took 22 min 39 s to 24 min 28 s and 145.5
+to 155.6 CPU minutes (commits 2e138ff, 86855ad and 1462276, 2026-12-24). At 163 CPU minutes a
+2-core machine needs about 82 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis output, which is committed and
 must equal a fresh run.
 
 | path | contents |
