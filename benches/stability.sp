@@ -26,90 +26,122 @@ Izcm 0 cm dc 0 ac {izcm}
 set num_threads=1
 set wr_singlescale
 
-* tian: voltage injection, then current injection, at each probe
+* tian: voltage injection, then current injection, at each probe. Every state hangs its own
+* set of shunt arms on cm, and the state with the least margin moves with the corner, so the
+* common-mode loop is run in all 16 states; the buffer sees a matched source in every state
+* and is run in four. The worst margin is the figure.
 foreach loop 1 2
   if $loop = 1
     set probe = vbufprobe
     set node = out
     set vsource = vbuf
     set isource = ibuf
+    set states = ( 0 7 11 15 )
   else
     set probe = vcmprobe
     set node = follower
     set vsource = vcm
     set isource = icm
+    set states = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
   end
   foreach range 0 1
     alterparam lp = $range
-    alterparam $vsource = 1
-    alterparam $isource = 0
-    reset
-    ac dec 40 10k 3g
-    let v_probe = v($node)
-    let i_probe = i($probe)
-    set voltage_plot = $curplot
-    alterparam $vsource = 0
-    alterparam $isource = 1
-    reset
-    ac dec 40 10k 3g
-    let v_second = v($node)
-    let i_second = i($probe)
-    let v_first = {$voltage_plot}.v_probe
-    let i_first = {$voltage_plot}.i_probe
-    let loop_gain = -1/(1 - 1/(2*(i_first*v_second - v_first*i_second) + v_first + i_second))
-    alterparam $isource = 0
+    let worst_margin = 360
+    let worst_crossover = 0
+    let worst_state = -1
+    foreach code $states
+      alterparam state = $code
+      alterparam $vsource = 1
+      alterparam $isource = 0
+      reset
+      ac dec 40 10k 3g
+      let v_probe = v($node)
+      let i_probe = i($probe)
+      set voltage_plot = $curplot
+      alterparam $vsource = 0
+      alterparam $isource = 1
+      reset
+      ac dec 40 10k 3g
+      let v_second = v($node)
+      let i_second = i($probe)
+      let v_first = {$voltage_plot}.v_probe
+      let i_first = {$voltage_plot}.i_probe
+      let loop_gain = -1/(1 - 1/(2*(i_first*v_second - v_first*i_second) + v_first + i_second))
+      alterparam $isource = 0
 
 * crossover and margin, interpolated in log frequency
-    let gain_db = db(loop_gain)
-    let phase_deg = 180/pi*cph(loop_gain)
-    let phase_deg = phase_deg - 360*floor((phase_deg[0] + 180)/360)
-    let freq = real(frequency)
-    let points = length(freq)
-    let k = 1
-    let found = 0
-    let crossover = 0
-    let margin = -180
-    while k < points
-      if found = 0
-        if gain_db[k] < 0
-          if gain_db[k - 1] >= 0
-            let share = gain_db[k - 1]/(gain_db[k - 1] - gain_db[k])
-            let crossover = freq[k - 1]*exp(share*ln(freq[k]/freq[k - 1]))
-            let margin = 180 + phase_deg[k - 1] + share*(phase_deg[k] - phase_deg[k - 1])
-            let found = 1
+      let gain_db = db(loop_gain)
+      let phase_deg = 180/pi*cph(loop_gain)
+      let phase_deg = phase_deg - 360*floor((phase_deg[0] + 180)/360)
+      let freq = real(frequency)
+      let points = length(freq)
+      let k = 1
+      let found = 0
+      let crossover = 0
+      let margin = -180
+      while k < points
+        if found = 0
+          if gain_db[k] < 0
+            if gain_db[k - 1] >= 0
+              let share = gain_db[k - 1]/(gain_db[k - 1] - gain_db[k])
+              let crossover = freq[k - 1]*exp(share*ln(freq[k]/freq[k - 1]))
+              let margin = 180 + phase_deg[k - 1] + share*(phase_deg[k] - phase_deg[k - 1])
+              let found = 1
+            end
+          end
+        end
+        let k = k + 1
+      end
+      let crossover_mhz = crossover/1e6
+      let dc_gain = gain_db[0]
+      echo "loop $node range $range state $code dc gain $&dc_gain dB crossover $&crossover_mhz MHz margin $&margin deg"
+
+* the worst state's curve is kept for the datasheet
+      if margin < worst_margin
+        let worst_margin = margin
+        let worst_crossover = crossover_mhz
+        let worst_state = $code
+        if $loop = 1
+          if $range = 0
+            wrdata loop_buffer_fast.txt gain_db phase_deg
+          else
+            wrdata loop_buffer_lp.txt gain_db phase_deg
+          end
+        else
+          if $range = 0
+            wrdata loop_cm_fast.txt gain_db phase_deg
+          else
+            wrdata loop_cm_lp.txt gain_db phase_deg
           end
         end
       end
-      let k = k + 1
     end
-    let crossover_mhz = crossover/1e6
-    let dc_gain = gain_db[0]
-    echo "loop $node range $range dc gain $&dc_gain dB crossover $&crossover_mhz MHz margin $&margin deg"
     if $loop = 1
       if $range = 0
-        echo "pm_buf_fast_deg = $&margin"
-        echo "crossover_buf_fast_mhz = $&crossover_mhz"
-        wrdata loop_buffer_fast.txt gain_db phase_deg
+        echo "pm_buf_fast_deg = $&worst_margin"
+        echo "crossover_buf_fast_mhz = $&worst_crossover"
+        echo "pm_buf_fast_state = $&worst_state"
       else
-        echo "pm_buf_lp_deg = $&margin"
-        echo "crossover_buf_lp_mhz = $&crossover_mhz"
-        wrdata loop_buffer_lp.txt gain_db phase_deg
+        echo "pm_buf_lp_deg = $&worst_margin"
+        echo "crossover_buf_lp_mhz = $&worst_crossover"
+        echo "pm_buf_lp_state = $&worst_state"
       end
     else
       if $range = 0
-        echo "pm_cm_fast_deg = $&margin"
-        echo "crossover_cm_fast_mhz = $&crossover_mhz"
-        wrdata loop_cm_fast.txt gain_db phase_deg
+        echo "pm_cm_fast_deg = $&worst_margin"
+        echo "crossover_cm_fast_mhz = $&worst_crossover"
+        echo "pm_cm_fast_state = $&worst_state"
       else
-        echo "pm_cm_lp_deg = $&margin"
-        echo "crossover_cm_lp_mhz = $&crossover_mhz"
-        wrdata loop_cm_lp.txt gain_db phase_deg
+        echo "pm_cm_lp_deg = $&worst_margin"
+        echo "crossover_cm_lp_mhz = $&worst_crossover"
+        echo "pm_cm_lp_state = $&worst_state"
       end
     end
   end
 end
 
-* impedance of cm at 10 MHz and the follower's margin to triode
+* impedance of cm at 10 MHz and the follower's margin to triode, 0 dB state
+alterparam state = 0
 alterparam izcm = 1
 foreach range 0 1
   alterparam lp = $range
