@@ -650,8 +650,10 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2880 260 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {lead zero near the loop crossover} 2920 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 250 2 0 {name=Cx model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
-T {miller, crossover near 0.5 ghz} 3120 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 250 2 0 {name=Cx model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {miller, sized for every shunt arm on cm
+(state 15), which moves the crossover down
+to 230 to 590 mhz} 3120 250 0 0 0.2 0.2 {}
 C {lab_wire.sym} 3000 340 0 0 {name=l55 sig_type=std_logic lab=xz}
 C {iopin.sym} 3200 0 0 0 {name=p4 lab=cm}
 T {slow loop} -100 660 0 0 0.4 0.4 {}

@@ -219,6 +219,51 @@ one subcircuit, maat_ladder_loops, with the buffer and cm loop points as ports, 
 cells/maat_ladder.spice; the stability bench instantiates it and breaks the loops at those ports,
 and the plain top instantiates the same subcircuit with the points joined.
 
+Common-mode loop in the attenuating states
+------------------------------------------
+
+The stability bench measured both loops in state 0, where only the termination returns to cm.
+Every attenuating state also hangs its shunt arms on cm, with the attenuator's inner nodes, the
+bit capacitors and the switches behind them. Run in all 16 states, the common-mode loop kept
+50.1 degrees at tt and 45.5 degrees at ff_hot and ff_hot_lowv, each time in state 15, where every
+shunt arm is on, against 67.3 and 61.7 degrees in state 0. The load adds a lag from about 10 MHz
+up and takes the crossover from 542 to 420 MHz at tt. On the RC extraction of att_core the loop
+read 51.1 degrees at tt and 46.3 at ff_hot. The bench now runs the common-mode loop in every
+state, because the worst state moves with the corner (with a larger lead resistor, state 3 was
+the worst at ff_cold), and the buffer loop, which sees a matched source in every state and moved
+by under 0.1 degree, in states 0, 7, 11 and 15.
+
+Trials on the stability bench's deck with cmdrv edited in its netlist (``signoff sim``,
+2026-12-25, tree of commit 8fd90f0, all 16 states at the five locked corners and the five
+crossings) gave these least margins:
+
+- The Miller capacitor Cx at 16, 17 and 18 um square (13 before): 59.6, 63.8 and 69.1 degrees,
+  in state 15 at ff_hot_lowv for 16 and 17 um and at ff_cold for 18 um. At 15 um, run in state
+  15 at five corners alone, it gave 55.1 degrees (ff_hot_lowv).
+- The lead resistor Rz at 3.5 and 4 um long (3 before) with Cx at 16 or 17 um: up to 66.4
+  degrees at the corners that the shunt arms load, but the crossover at ff_cold rose to 0.77 to
+  1.1 GHz, where state 3 fell to 52.2 to 59.7 degrees. Rz stays at 3 um.
+- The loop node sink at 100 uA (50 before), which doubles the fold cascode's current and its pole
+  at no cost in supply: 54.7 degrees at tt and 50.8 at ff_hot (states 0 and 15 alone), with 5 dB
+  less loop gain.
+
+Cx is now 17 um square. The least margin is 63.8 degrees (ff_hot_lowv, state 15), and 65.4 at the
+crossover's highest corner, ff_cold (587 MHz). On the RC extraction of att_core it reads 70.0
+degrees at tt, 65.2 at ff_hot and 67.1 at ss_hot. The larger capacitor lowers the loop gain at
+10 MHz, so abs(Zcm) at 10 MHz rises by about 1.4 times, to at most 4.72 Ohm (ss_hot) and 4.73
+Ohm (ss_hot_highrc), and Re(Zcm) to 0.31 to 0.49 Ohm, still within 0.2 Ohm of the synthesis's
+0.5 Ohm. With a capacitor on the cm pin, which no row states yet, 1 pF leaves at least 56.4
+degrees over the ten corners in states 0, 3 and 15 (ff_hot_lowv, state 15), and 5 pF 41.0 degrees
+at ff_hot in state 15, against 38.2 and 24.9 degrees there before.
+
+Single benches on the same tree moved as follows with the change: bandwidth_fast at
+ff_hot_highrc from 51.19 to 50.85 MHz (state 15, whose output carries the most cm ripple for its
+signal), the phase spread at tt from 1.02 to 1.13 degrees, the 10 MHz step error of the nominal
+die at tt from 0.0914 to 0.0912 dB, and the output noise at ff_hot from 255.01 to 255.02 uVrms.
+The figures of every row come from the README's clean-clone run. The loop is measured unloaded and
+in small signal, with cmdrv's own wiring estimated, so the margin that its layout and a load on
+the cm pin will take is not shown.
+
 Convergence
 -----------
 
@@ -389,7 +434,7 @@ there, so all five remain corners of that configuration, which CI runs.
      - 67.3
      - 77.8
      - 68.9
-   * - pm_cm_fast and pm_cm_lp, deg (at least 55)
+   * - pm_cm_fast and pm_cm_lp in state 0, deg (at least 55)
      - 63.9
      - 73.9
      - 67.3
@@ -1472,3 +1517,8 @@ offset at the ff_hot_lowv crossing from 0.46 to 0.64 mV, and model_gain at ss_ho
 codes nearly tie, so an offset figure carries about one DAC step (0.47 mV) of such spread, and the
 model's fit at ss_hot moves with the solution of its block simulations. The README and the
 datasheet give the figures of this run.
+
+Running the common-mode loop in all 16 states (Common-mode loop in the attenuating states) takes
+the stability bench from about 10 s to about 75 s a corner at tt. Over the ten corners of the
+two whole-circuit configurations and the planted Miller fault's run of pm_buffer_fast, it is
+estimated at 12 CPU minutes more, about 175 in all.

@@ -344,3 +344,9 @@ prints.
      - blocks the CI bound
      - 156 CPU minutes is the base, and each addition gets its estimate before it goes in.
      - design notes, CPU budget of the work beyond the specification; the README's CI time
+   * - H1
+     - The stability bench ran state 0 alone, and with every shunt arm on cm (state 15) the cm
+       loop kept 45.5 deg at ff_hot.
+     - blocks pm_cm
+     - Cx from 13 to 17 um square.
+     - stability, in all 16 states
