@@ -17,7 +17,7 @@ buffer, cm driver, offset DAC, bias and ladder_ctrl from their schematics or syn
 ("att_core C-only"), att_core alone on the RC extraction of its drawn layout ("att_core RC"), the
 Verilog-A model ("model"), the register-level logic ("RTL") or the routed standard cells ("routed
 cells"). Unless a figure names another, the run is the clean-clone CI run of 2026-12-25 on commit
-e5de366 (``signoff run`` on every configuration), with the third drawing of att_core.
+f32ad9d (``signoff run`` on every configuration), with the third drawing of att_core.
 
 Ports
 -----
@@ -155,7 +155,9 @@ and, in parentheses, its margin to the limit. The corners are the specification'
 and the hull of 1.62 to 1.98 V and -40 to 85 C. Every row is met but the stretch noise row. The
 supply rows are judged at tt alone, as the specification states them. The rows not named by the
 specification (step_error_100k, offset_fast_spread, offset_lp_spread, full_scale and
-model_phase) are the project's own.
+model_phase) are the project's own. The common-mode driver's margin is the least over the 16
+states, because each state hangs its own shunt arms on cm, and it falls in state 15, where every
+shunt arm is on, at every corner.
 
 att_core's own row, the step error between 1 kOhm ports at 10 MHz with the 8 dB trim at code 4,
 is judged on the RC extraction of the cell alone (signoff/att_core.toml): 0.131 dB at tt, 0.134 dB
@@ -165,8 +167,8 @@ RC, same run).
 .. include:: rows_table.rst
 
 At the corners where the passives move against the transistors (signoff/crossings.toml, nominal
-die, same run) the thinnest margins are bandwidth_fast at 51.2 MHz (ff_hot_highrc, state 15),
-thd_fast at -54.1 dBc (ff_hot_lowv) and pm_buffer_fast at 61.1 deg (ss_cold_lowrc). Their supply
+die, same run) the thinnest margins are bandwidth_fast at 50.8 MHz (ff_hot_highrc, state 15),
+thd_fast at -54.0 dBc (ff_hot_lowv) and pm_buffer_fast at 61.0 deg (ss_cold_lowrc). Their supply
 current is printed at the two fast and hot crossings and not judged: the low-power range draws
 0.84 mA at ff_hot_lowv and 0.89 mA at ff_hot_highrc, above the 0.8 mA that the specification
 states at tt.
@@ -175,8 +177,8 @@ Untrimmed figures
 -----------------
 
 The same run printed the figures before trim for every die. The trims are found at 27 C and
-1.8 V, so at the other corners a held code can leave a die worse than its untrimmed figure: 13 of
-the 100 dies are, all by at most 0.0012 dB but three dies at ss_hot (0.009, 0.015 and 0.041 dB).
+1.8 V, so at the other corners a held code can leave a die worse than its untrimmed figure: 14 of
+the 100 dies are, all by at most 0.0012 dB but three dies at ss_hot (0.008, 0.014 and 0.039 dB).
 
 .. list-table::
    :header-rows: 1
@@ -188,15 +190,15 @@ the 100 dies are, all by at most 0.0012 dB but three dies at ss_hot (0.009, 0.01
      - ff_cold
      - ff_hot
    * - step error at 10 MHz, untrimmed
-     - 0.118 dB
+     - 0.121 dB
      - 0.124 dB
-     - 0.118 dB
-     - 0.144 dB
      - 0.117 dB
+     - 0.146 dB
+     - 0.120 dB
    * - step error at 10 MHz, trimmed
      - 0.117 dB
      - 0.124 dB
-     - 0.118 dB
+     - 0.117 dB
      - 0.121 dB
      - 0.109 dB
    * - offset, untrimmed
@@ -212,8 +214,8 @@ Glitch
 main counts through the 16 states at 1 MHz full scale, loading each state through ladder_ctrl,
 and prints the worst deviation of the output from its settled waveform in the 100 ns after each
 load (the settled waveform being the same instants one signal period later). In the run named
-above it was 96.9 mV at tt, 93.3 mV at ss_cold, 72.6 mV at ss_hot, 156.2 mV at ff_cold and
-112.2 mV at ff_hot. No row of the specification
+above it was 97.4 mV at tt, 94.6 mV at ss_cold, 74.6 mV at ss_hot, 157.2 mV at ff_cold and
+113.2 mV at ff_hot. No row of the specification
 judges it. The ADC should not sample in the 100 ns after a load.
 
 Noise
@@ -498,8 +500,9 @@ the clean clone), the sweeps and `make mc-offset`. The gain plot alone is drawn 
 
 .. figure:: buffer_loop.png
 
-   Loop gain and phase of the buffer at tt by a Tian probe, att_core C-only (stability bench
-   of the run named above).
+   Loop gain and phase of the buffer at tt by a Tian probe, each range in its state of least
+   margin (state 15 fast, state 0 low-power), att_core C-only (stability bench of the run named
+   above).
 
 .. figure:: thd_spectrum.png
 

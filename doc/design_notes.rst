@@ -260,7 +260,10 @@ Single benches on the same tree moved as follows with the change: bandwidth_fast
 ff_hot_highrc from 51.19 to 50.85 MHz (state 15, whose output carries the most cm ripple for its
 signal), the phase spread at tt from 1.02 to 1.13 degrees, the 10 MHz step error of the nominal
 die at tt from 0.0914 to 0.0912 dB, and the output noise at ff_hot from 255.01 to 255.02 uVrms.
-The figures of every row come from the README's clean-clone run. The loop is measured unloaded and
+In the README's clean-clone run (commit f32ad9d) the common-mode loop's least margin is 64.5
+degrees over the locked corners (ff_hot) and 63.8 over the crossings (ff_hot_lowv), in state 15
+at each of the ten corners, and every other row holds where it held before; bandwidth_fast at
+ff_hot_highrc reads 50.85 MHz. The loop is measured unloaded and
 in small signal, with cmdrv's own wiring estimated, so the margin that its layout and a load on
 the cm pin will take is not shown.
 

@@ -57,7 +57,7 @@ one held code serves the fast and the low-power range.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 on commit e5de366, through
+Every figure below comes from the clean-clone CI run of 2026-12-25 on commit f32ad9d, through
 `signoff run` on signoff/maat_ladder.toml (verdict SIGNOFF PASS), signoff/att_core.toml (SIGNOFF
 PASS) and signoff/crossings.toml (SIGNOFF PASS). The source column says what each figure was
 simulated on:
@@ -74,40 +74,42 @@ the nominal die. doc/datasheet.rst gives every row at every corner with its marg
 
 | row | limit | tt | worst locked corner | worst crossing | source |
 |---|---|---|---|---|---|
-| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.117 dB (worst of 20 dies) | 0.124 dB, ss_cold | 0.107 dB, ss_hot_highrc | att_core C-only |
+| step_error (10 MHz, trimmed) | at most 0.3 dB | 0.117 dB (worst of 20 dies) | 0.124 dB, ss_cold | 0.106 dB, ss_hot_highrc | att_core C-only |
 | step_error_100k (own row) | at most 0.3 dB | 0.109 dB (worst of 20 dies) | 0.144 dB, ff_cold | 0.121 dB, ss_cold_highv | att_core C-only |
 | step_error of att_core alone (own configuration) | at most 0.3 dB | 0.131 dB | 0.136 dB, ss_hot | | att_core RC |
-| bandwidth_fast | at least 50 MHz | 66.5 MHz | 58.3 MHz, ss_hot | 51.2 MHz, ff_hot_highrc | att_core C-only |
-| bandwidth_lp | at least 10 MHz | 27.4 MHz | 24.0 MHz, ss_hot | 19.5 MHz, ff_hot_highrc | att_core C-only |
-| thd_fast | at most -50 dBc | -62.1 dBc | -54.8 dBc, ss_hot | -54.1 dBc, ff_hot_lowv | att_core C-only |
-| thd_lp | at most -50 dBc | -63.6 dBc | -55.8 dBc, ss_hot | -55.8 dBc, ff_hot_lowv | att_core C-only |
-| pm_buffer_fast | at least 55 deg | 66.1 deg | 62.2 deg, ss_cold | 61.1 deg, ss_cold_lowrc | att_core C-only |
+| bandwidth_fast | at least 50 MHz | 66.2 MHz | 58.8 MHz, ss_hot | 50.8 MHz, ff_hot_highrc | att_core C-only |
+| bandwidth_lp | at least 10 MHz | 27.5 MHz | 24.0 MHz, ss_hot | 19.5 MHz, ff_hot_highrc | att_core C-only |
+| thd_fast | at most -50 dBc | -61.9 dBc | -54.6 dBc, ss_hot | -54.0 dBc, ff_hot_lowv | att_core C-only |
+| thd_lp | at most -50 dBc | -63.4 dBc | -55.7 dBc, ss_hot | -55.6 dBc, ff_hot_lowv | att_core C-only |
+| pm_buffer_fast | at least 55 deg | 66.0 deg | 62.2 deg, ss_cold | 61.0 deg, ss_cold_lowrc | att_core C-only |
 | pm_buffer_lp | at least 55 deg | 70.8 deg | 69.8 deg, ss_hot | 67.3 deg, ss_cold_lowrc | att_core C-only |
-| pm_cm_fast | at least 55 deg | 67.3 deg | 61.7 deg, ff_hot | 61.7 deg, ff_hot_lowv | att_core C-only |
-| pm_cm_lp | at least 55 deg | 67.3 deg | 61.7 deg, ff_hot | 61.7 deg, ff_hot_lowv | att_core C-only |
+| pm_cm_fast (least of the 16 states) | at least 55 deg | 69.3 deg | 64.5 deg, ff_hot | 63.8 deg, ff_hot_lowv | att_core C-only |
+| pm_cm_lp (least of the 16 states) | at least 55 deg | 69.3 deg | 64.6 deg, ff_hot | 63.9 deg, ff_hot_lowv | att_core C-only |
 | offset (trimmed, worse range) | at most 2 mV | 0.45 mV (worst of 20 dies) | 0.92 mV, ff_hot | 0.65 mV, ff_hot_highrc | att_core C-only |
 | offset_fast_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -0.87 to 0.69 mV over all corners | | att_core C-only |
 | offset_lp_spread (own row, mean and 3 sigma) | -2 to 2 mV | | -1.00 to 1.10 mV over all corners | | att_core C-only |
-| supply_fast (1.0 Vpp, 0 dB, clock running) | at most 2.6 mA | 1.608 mA | tt only | 2.00 mA, ff_hot_highrc (printed) | att_core C-only |
+| supply_fast (1.0 Vpp, 0 dB, clock running) | at most 2.6 mA | 1.609 mA | tt only | 2.00 mA, ff_hot_highrc (printed) | att_core C-only |
 | supply_lp (1.0 Vpp, 0 dB, clock running) | at most 0.8 mA | 0.737 mA | tt only | 0.89 mA, ff_hot_highrc (printed) | att_core C-only |
 | main_typical (1 MHz transient through the registers) | at most 0.3 dB | 0.082 dB | tt only | | att_core C-only |
-| main | at most 0.3 dB | 0.082 dB | 0.114 dB, ff_cold | | att_core C-only |
-| model_gain | at most 0.1 dB | 0.0027 dB | 0.0038 dB, ss_hot | | model against att_core C-only |
+| main | at most 0.3 dB | 0.082 dB | 0.087 dB, ss_cold | | att_core C-only |
+| model_gain | at most 0.1 dB | 0.0026 dB | 0.0038 dB, ss_hot | | model against att_core C-only |
 | model_phase (own row) | at most 1 deg | 0.061 deg | 0.073 deg, ss_cold | | model against att_core C-only |
 | full_scale (own row) | 0.966 to 1.035 Vpp | 1.005 Vpp | 0.999 Vpp, ss_hot | | model |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | | | RTL |
 | flow_violations | 0 | 0 | | | routed cells |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.441 ns slow, 0.257 ns fast | | | routed cells |
-| phase_spread (stretch) | at most 2 deg | 1.02 deg | 1.13 deg, ss_cold | | att_core C-only |
+| phase_spread (stretch) | at most 2 deg | 1.13 deg | 1.21 deg, ss_hot | | att_core C-only |
 | noise (stretch) | at most 150 uVrms | 217 uVrms | 255 uVrms, ff_hot | | missed, att_core C-only |
 
 The same run printed these figures, which no row judges. Untrimmed, the worst step error of the
-20 dies is 0.118 dB at tt and 0.144 dB at ff_cold. In 13 of the 100 dies the trimmed figure at the
+20 dies is 0.121 dB at tt and 0.146 dB at ff_cold. In 14 of the 100 dies the trimmed figure at the
 die's corner is worse than the untrimmed one, by at most 0.0012 dB except at ss_hot, where three
-dies lose 0.009, 0.015 and 0.041 dB, because the code is chosen at 27 C and 1.8 V. Untrimmed, the
+dies lose 0.008, 0.014 and 0.039 dB, because the code is chosen at 27 C and 1.8 V. Untrimmed, the
 worst offset is 3.4 mV at tt and 3.8 mV at ff_cold. The buffer loop crosses over at 69 MHz (fast)
-and 20 MHz (low-power) at tt. After a load the output deviates from its settled waveform by at
-most 97 mV at tt and 156 mV at ff_cold (glitch_mv of main). The supply figures at the crossings are
+and 20 MHz (low-power) at tt. The common-mode loop has its least margin in state 15 at every
+corner, where every shunt arm hangs on cm (347 MHz crossover at tt, against 442 MHz and 85.9 deg
+in state 0). After a load the output deviates from its settled waveform by at
+most 97 mV at tt and 157 mV at ff_cold (glitch_mv of main). The supply figures at the crossings are
 printed, not judged: the specification states supply current at tt.
 
 `make mc-offset` and `make mc-steps` ran 200 dies on the first drawing of att_core (`signoff sim`,
@@ -166,17 +168,22 @@ make main       # netlists, att_core drawn and extracted, the model and ladder_c
 ```
 
 `make test` is the test command. On a clean clone with an empty HOME, on 8 cores on 2026-12-25
-(`/usr/bin/time -v`, user plus system), `.ci/run` took 24 min 10 s and 162.8 CPU minutes at
-commit e5de366, the run that the results above come from, with the three sign-off configurations
-running side by side. On commit dabed32, whose extracted netlist held the same capacitors in
-another order, it took 24 min 29 s and 163.1 CPU minutes with the same verdicts. On commit
+(`/usr/bin/time -v`, user plus system), `.ci/run` took 23 min 24 s and 152.3 CPU minutes at
+commit f32ad9d, the run that the results above come from, with the three sign-off configurations
+running side by side and the common-mode loop run in all 16 states. On commit e5de366, with that
+loop run in state 0 alone, it took 24 min 10 s and 162.8 CPU minutes. The newer run is 10 CPU
+minutes faster although its longer stability bench was estimated at 12 more, so the spread between
+runs on this machine, noted in the design notes (CPU budget of the work beyond the
+specification), exceeds that addition. On commit dabed32, whose extracted netlist held the same
+capacitors in another order, it took 24 min 29 s and 163.1 CPU minutes with the same verdicts. On commit
 1664f79, the same design with the configurations run one after another and the crossings' supply
 printed at all five crossings, it took 32 min 38 s and 195.6 CPU minutes; the design notes (CPU
 budget of the work beyond the specification) give where the time goes. The signed design before
 the redrawn attenuator and the model with every state took 22 min 39 s to 24 min 28 s and 145.5
-to 155.6 CPU minutes (commits 2e138ff, 86855ad and 1462276, 2026-12-24). At 163 CPU minutes a
-2-core machine needs about 82 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis output, which is committed and
-must equal a fresh run.
+to 155.6 CPU minutes (commits 2e138ff, 86855ad and 1462276, 2026-12-24). At 175 CPU minutes,
+the higher of the two runs with the stability bench's estimate added, a 2-core machine needs
+about 88 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis
+output, which is committed and must equal a fresh run.
 
 | path | contents |
 |---|---|
