@@ -36,16 +36,25 @@ foreach loop 1 2
     set node = out
     set vsource = vbuf
     set isource = ibuf
+    set figure = buf
+    set curve = buffer
     set states = ( 0 7 11 15 )
   else
     set probe = vcmprobe
     set node = follower
     set vsource = vcm
     set isource = icm
+    set figure = cm
+    set curve = cm
     set states = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
   end
   foreach range 0 1
     alterparam lp = $range
+    if $range = 0
+      set range_name = fast
+    else
+      set range_name = lp
+    end
     let worst_margin = 360
     let worst_crossover = 0
     let worst_state = -1
@@ -101,42 +110,12 @@ foreach loop 1 2
         let worst_margin = margin
         let worst_crossover = crossover_mhz
         let worst_state = $code
-        if $loop = 1
-          if $range = 0
-            wrdata loop_buffer_fast.txt gain_db phase_deg
-          else
-            wrdata loop_buffer_lp.txt gain_db phase_deg
-          end
-        else
-          if $range = 0
-            wrdata loop_cm_fast.txt gain_db phase_deg
-          else
-            wrdata loop_cm_lp.txt gain_db phase_deg
-          end
-        end
+        wrdata loop_{$curve}_{$range_name}.txt gain_db phase_deg
       end
     end
-    if $loop = 1
-      if $range = 0
-        echo "pm_buf_fast_deg = $&worst_margin"
-        echo "crossover_buf_fast_mhz = $&worst_crossover"
-        echo "pm_buf_fast_state = $&worst_state"
-      else
-        echo "pm_buf_lp_deg = $&worst_margin"
-        echo "crossover_buf_lp_mhz = $&worst_crossover"
-        echo "pm_buf_lp_state = $&worst_state"
-      end
-    else
-      if $range = 0
-        echo "pm_cm_fast_deg = $&worst_margin"
-        echo "crossover_cm_fast_mhz = $&worst_crossover"
-        echo "pm_cm_fast_state = $&worst_state"
-      else
-        echo "pm_cm_lp_deg = $&worst_margin"
-        echo "crossover_cm_lp_mhz = $&worst_crossover"
-        echo "pm_cm_lp_state = $&worst_state"
-      end
-    end
+    echo "pm_{$figure}_{$range_name}_deg = $&worst_margin"
+    echo "crossover_{$figure}_{$range_name}_mhz = $&worst_crossover"
+    echo "pm_{$figure}_{$range_name}_state = $&worst_state"
   end
 end
 
