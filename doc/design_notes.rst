@@ -227,15 +227,15 @@ Every attenuating state also hangs its shunt arms on cm, with the attenuator's i
 bit capacitors and the switches behind them. Run in all 16 states, the common-mode loop kept
 50.1 degrees at tt and 45.5 degrees at ff_hot and ff_hot_lowv, each time in state 15, where every
 shunt arm is on, against 67.3 and 61.7 degrees in state 0. The load adds a lag from about 10 MHz
-up and takes the crossover from 542 to 420 MHz at tt. On the RC extraction of att_core the loop
-read 51.1 degrees at tt and 46.3 at ff_hot. The bench now runs the common-mode loop in every
-state, because the worst state moves with the corner (with a larger lead resistor, state 3 was
-the worst at ff_cold), and the buffer loop, which sees a matched source in every state and moved
-by under 0.1 degree, in states 0, 7, 11 and 15.
+up and takes the crossover from 542 to 420 MHz at tt (``signoff sim`` of the stability bench on
+the tree of commit 8fd90f0). The bench now runs the common-mode loop in every state, because the
+worst state moves with the corner (with a larger lead resistor, state 3 was the worst at
+ff_cold), and the buffer loop, which sees a matched source in every state and moved by under
+0.1 degree, in states 0, 7, 11 and 15.
 
-Trials on the stability bench's deck with cmdrv edited in its netlist (``signoff sim``,
-2026-12-25, tree of commit 8fd90f0, all 16 states at the five locked corners and the five
-crossings) gave these least margins:
+The trials ran ngspice by hand on the decks that ``signoff sim`` wrote for the stability bench
+(2026-12-25, tree of commit 8fd90f0), with cmdrv's subcircuit replaced in the copied netlist, all
+16 states at the five locked corners and the five crossings. They gave these least margins:
 
 - The Miller capacitor Cx at 16, 17 and 18 um square (13 before): 59.6, 63.8 and 69.1 degrees,
   in state 15 at ff_hot_lowv for 16 and 17 um and at ff_cold for 18 um. At 15 um, run in state
@@ -247,25 +247,33 @@ crossings) gave these least margins:
   at no cost in supply: 54.7 degrees at tt and 50.8 at ff_hot (states 0 and 15 alone), with 5 dB
   less loop gain.
 
-Cx is now 17 um square. The least margin is 63.8 degrees (ff_hot_lowv, state 15), and 65.4 at the
-crossover's highest corner, ff_cold (587 MHz). On the RC extraction of att_core it reads 70.0
-degrees at tt, 65.2 at ff_hot and 67.1 at ss_hot. The larger capacitor lowers the loop gain at
+Cx is now 17 um square. In those decks the least margin is 63.8 degrees (ff_hot_lowv, state 15),
+and 65.4 at the crossover's highest corner, ff_cold (587 MHz). With att_core's subcircuit taken
+from the RC extraction that ``signoff run signoff/att_core.toml`` wrote on the same tree, it reads
+70.0 degrees at tt, 65.2 at ff_hot and 67.1 at ss_hot, and the old loop 51.1, 46.3 and 49.2. The larger capacitor lowers the loop gain at
 10 MHz, so abs(Zcm) at 10 MHz rises by about 1.4 times, to at most 4.72 Ohm (ss_hot) and 4.73
 Ohm (ss_hot_highrc), and Re(Zcm) to 0.31 to 0.49 Ohm, still within 0.2 Ohm of the synthesis's
-0.5 Ohm. With a capacitor on the cm pin, which no row states yet, 1 pF leaves at least 56.4
+0.5 Ohm. With an ideal capacitor added on the cm pin in the same decks, a load that no row
+states yet, 1 pF leaves at least 56.4
 degrees over the ten corners in states 0, 3 and 15 (ff_hot_lowv, state 15), and 5 pF 41.0 degrees
 at ff_hot in state 15, against 38.2 and 24.9 degrees there before.
 
-Single benches on the same tree moved as follows with the change: bandwidth_fast at
+``signoff sim`` of single benches on the tree of commit 8fd90f0 and on the tree with the change
+(commit 844c65d) gave: bandwidth_fast at
 ff_hot_highrc from 51.19 to 50.85 MHz (state 15, whose output carries the most cm ripple for its
 signal), the phase spread at tt from 1.02 to 1.13 degrees, the 10 MHz step error of the nominal
 die at tt from 0.0914 to 0.0912 dB, and the output noise at ff_hot from 255.01 to 255.02 uVrms.
 In the README's clean-clone run (commit f32ad9d) the common-mode loop's least margin is 64.5
 degrees over the locked corners (ff_hot) and 63.8 over the crossings (ff_hot_lowv), in state 15
 at each of the ten corners, and every other row holds where it held before; bandwidth_fast at
-ff_hot_highrc reads 50.85 MHz. The loop is measured unloaded and
-in small signal, with cmdrv's own wiring estimated, so the margin that its layout and a load on
-the cm pin will take is not shown.
+ff_hot_highrc reads 50.85 MHz. The loop is measured unloaded and in small signal, with cmdrv's
+own wiring estimated, so the margin that its layout and a load on the cm pin will take is not
+shown.
+
+A deck run by hand without signoff's start-up file read 69.0 instead of 67.3 degrees in state 0
+at tt, and its fold source carried 206 instead of 255 uA, because the kit's devices are read
+differently without ``set ngbehavior=hsa``. Hand runs of a bench's deck must use the
+``.spiceinit`` that signoff writes, as the trials above did.
 
 Convergence
 -----------
