@@ -171,8 +171,9 @@ make main       # netlists, att_core drawn and extracted, the model and ladder_c
 (`/usr/bin/time -v`, user plus system), `.ci/run` took 23 min 24 s and 152.3 CPU minutes at
 commit f32ad9d, the run that the results above come from, with the three sign-off configurations
 running side by side and the common-mode loop run in all 16 states. A second run on commit
-6127e44, which changes only documents, took 22 min 33 s and 146.9 CPU minutes and wrote the same
-figures. On commit e5de366, with that
+6127e44, which changes only documents, took 22 min 33 s and 146.9 CPU minutes, and one on commit
+bbd347b, whose stability bench builds its figure names in place of branching on them, took 25 min
+50 s and 153.6 CPU minutes; both wrote the same figures. On commit e5de366, with that
 loop run in state 0 alone, it took 24 min 10 s and 162.8 CPU minutes. The newer run is 10 CPU
 minutes faster although its longer stability bench was estimated at 12 more, so the spread between
 runs on this machine, noted in the design notes (CPU budget of the work beyond the
