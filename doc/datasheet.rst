@@ -63,7 +63,7 @@ Ports
      - 1 = low-power range
    * - tos4..tos0
      - input
-     - offset trim, offset binary, 16 = no correction, about 0.47 mV a step at the input
+     - offset trim, offset binary, 16 = no correction, about 0.47 mV a step, referred to the buffer input
    * - t82..t80
      - input
      - 8 dB bit trim, 4 = nominal, 0.05 dB a step
@@ -159,12 +159,20 @@ model_phase) are the project's own. The common-mode driver's margin is the least
 states, because each state hangs its own shunt arms on cm, and it falls in state 15, where every
 shunt arm is on, at every corner.
 
+The offset rows (offset, offset_fast_spread, offset_lp_spread) and the untrimmed offsets under
+Untrimmed figures are referred to the buffer input (out - vocm divided by 16/7).
+
 att_core's own row, the step error between 1 kOhm ports at 10 MHz with the 8 dB trim at code 4,
 is judged on the RC extraction of the cell alone (signoff/att_core.toml): 0.131 dB at tt, 0.134 dB
 at ss_cold, 0.136 dB at ss_hot, 0.130 dB at ff_cold and 0.128 dB at ff_hot, against 0.3 dB (att_core
 RC, same run).
 
 .. include:: rows_table.rst
+
+bandwidth_lp is a small-signal figure. In the low-power range the buffer slews at full scale: a
+full-scale output at 10 MHz compresses by several dB and fails the step accuracy, and full scale in
+that range is characterised at 1 MHz (thd_lp). Full-scale signals well above 1 MHz belong in the
+fast range.
 
 At the corners where the passives move against the transistors (signoff/crossings.toml, nominal
 die, same run) the thinnest margins are bandwidth_fast at 50.8 MHz (ff_hot_highrc, state 15),

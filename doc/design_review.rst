@@ -350,3 +350,8 @@ prints.
      - blocks pm_cm
      - Cx from 13 to 17 um square.
      - stability, in all 16 states
+   * - H2
+     - The trim step read "at the input"; bandwidth_lp had no full-scale limit.
+     - misleads a user
+     - Offsets named at the buffer input; low-power full scale bounded at 1 MHz.
+     - README and datasheet

@@ -41,7 +41,7 @@ designed for it.
 | ld | input | loads the four codes on the rising clk edge |
 | a3..a0 | input | 8, 4, 2 and 1 dB bits, 1 = attenuate |
 | lp | input | 1 = low-power range |
-| tos4..tos0 | input | offset trim, offset binary, 16 = no correction, about 0.47 mV a step |
+| tos4..tos0 | input | offset trim, offset binary, 16 = no correction, about 0.47 mV a step, referred to the buffer input |
 | t82..t80 | input | 8 dB bit trim, 4 = nominal, 0.05 dB a step |
 
 The codes pass through ladder_ctrl, whose registers take them on the rising clk edge while ld is
@@ -70,7 +70,9 @@ simulated on:
 | RTL, routed cells | ladder_ctrl's register-level logic, and its cells as the stock flow routes them |
 
 Rows with mismatch ran 20 fixed-seed dies at each of the five locked corners; the crossings ran
-the nominal die. doc/datasheet.rst gives every row at every corner with its margin.
+the nominal die. doc/datasheet.rst gives every row at every corner with its margin. The offset
+rows (offset, offset_fast_spread, offset_lp_spread) and the untrimmed offsets below are referred to
+the buffer input (out - vocm divided by 16/7).
 
 | row | limit | tt | worst locked corner | worst crossing | source |
 |---|---|---|---|---|---|
@@ -100,6 +102,11 @@ the nominal die. doc/datasheet.rst gives every row at every corner with its marg
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.441 ns slow, 0.257 ns fast | | | routed cells |
 | phase_spread (stretch) | at most 2 deg | 1.13 deg | 1.21 deg, ss_hot | | att_core C-only |
 | noise (stretch) | at most 150 uVrms | 217 uVrms | 255 uVrms, ff_hot | | missed, att_core C-only |
+
+bandwidth_lp is a small-signal figure. In the low-power range the buffer slews at full scale: a
+full-scale output at 10 MHz compresses by several dB and fails the step accuracy, and full scale in
+that range is characterised at 1 MHz (thd_lp). Full-scale signals well above 1 MHz belong in the
+fast range.
 
 The same run printed these figures, which no row judges. Untrimmed, the worst step error of the
 20 dies is 0.121 dB at tt and 0.146 dB at ff_cold. In 14 of the 100 dies the trimmed figure at the
