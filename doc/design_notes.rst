@@ -1525,9 +1525,9 @@ The run on commit e5de366, whose only change to a simulated netlist is the sorte
 order alone moved several figures: a trimmed offset at ff_hot from 0.21 to 0.32 mV (sample 8), the
 offset at the ff_hot_lowv crossing from 0.46 to 0.64 mV, and model_gain at ss_hot from 0.0087 to
 0.0038 dB, with no verdict changed. The offset search lands on the neighbouring code where two
-codes nearly tie, so an offset figure carries about one DAC step (0.47 mV at the buffer input) of such spread, and the
-model's fit at ss_hot moves with the solution of its block simulations. The README and the
-datasheet give the figures of this run.
+codes nearly tie, so an offset figure carries about one DAC step (0.47 mV at the buffer input) of
+such spread, and the model's fit at ss_hot moves with the solution of its block simulations. The
+README and the datasheet give the figures of this run.
 
 Running the common-mode loop in all 16 states (Common-mode loop in the attenuating states) takes
 the stability bench from about 10 s to about 75 s a corner at tt. Over the ten corners of the
