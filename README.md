@@ -177,22 +177,24 @@ make main       # netlists, att_core drawn and extracted, the model and ladder_c
 `make test` is the test command. On a clean clone with an empty HOME, on 8 cores on 2026-12-25
 (`/usr/bin/time -v`, user plus system), `.ci/run` took 23 min 24 s and 152.3 CPU minutes at
 commit f32ad9d, the run that the results above come from, with the three sign-off configurations
-running side by side and the common-mode loop run in all 16 states. A second run on commit
-6127e44, which changes only documents, took 22 min 33 s and 146.9 CPU minutes, and one on commit
-bbd347b, whose stability bench builds its figure names in place of branching on them, took 25 min
-50 s and 153.6 CPU minutes; both wrote the same figures. On commit e5de366, with that
-loop run in state 0 alone, it took 24 min 10 s and 162.8 CPU minutes. The newer run is 10 CPU
-minutes faster although its longer stability bench was estimated at 12 more, so the spread between
-runs on this machine, noted in the design notes (CPU budget of the work beyond the
-specification), exceeds that addition. On commit dabed32, whose extracted netlist held the same
+running side by side and the common-mode loop run in all 16 states. Four later runs changed no
+simulated netlist and wrote the same figures: 6127e44 (22 min 33 s, 146.9 CPU minutes), bbd347b
+(25 min 50 s, 153.6) and two on 54d0e37 (32 min 55 s and 217.8 CPU minutes, then 23 min 17 s and
+149.8). In the 217.8-minute run every sign-off phase took about 1.5 times as long as in the
+others on the same decks, so the spread is not in the work; the machine's load at the time was not
+recorded, and a run so slowed exceeds the 200 CPU minutes allowed for CI. On commit e5de366, with
+that loop run in state 0 alone, it took 24 min 10 s and 162.8 CPU minutes, 10 more than f32ad9d,
+whose longer stability bench was estimated to cost 12 more: the spread between runs on this
+machine, noted in the design notes (CPU budget of the work beyond the specification), exceeds that
+addition. On commit dabed32, whose extracted netlist held the same
 capacitors in another order, it took 24 min 29 s and 163.1 CPU minutes with the same verdicts. On commit
 1664f79, the same design with the configurations run one after another and the crossings' supply
 printed at all five crossings, it took 32 min 38 s and 195.6 CPU minutes; the design notes (CPU
 budget of the work beyond the specification) give where the time goes. The signed design before
 the redrawn attenuator and the model with every state took 22 min 39 s to 24 min 28 s and 145.5
-to 155.6 CPU minutes (commits 2e138ff, 86855ad and 1462276, 2026-12-24). At 175 CPU minutes,
-the higher of the two runs with the stability bench's estimate added, a 2-core machine needs
-about 88 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis
+to 155.6 CPU minutes (commits 2e138ff, 86855ad and 1462276, 2026-12-24). At 153.6 CPU minutes,
+the highest of the unslowed runs, a 2-core machine needs about 77 minutes; at the slowed run's
+217.8, about 109 minutes, within CI's 120-minute limit. `make synth` rewrites the attenuator synthesis
 output, which is committed and must equal a fresh run.
 
 | path | contents |
